@@ -60,10 +60,11 @@ module ottram_seq (
 
   // delay chain
   // One kit delay cell and one AND a tap: about 0.75 ns at tt, 1.6 ns at
-  // ss, 0.45 ns at ff and 4.3 ns at ss and 1.2 V. Windows open and close on rising taps only. The cell
-  // is clkdlybuf4s50, not dlygate4sd3: the slow-corner model of the latter's
-  // 0.42/0.5 um high-Vt PMOS is broken (eight times its typical drive at
-  // ss), so its taps would not slow down with the rest of the macro.
+  // ss, 0.45 ns at ff and 4.3 ns at ss and 1.2 V. Windows open and close on
+  // rising taps only. The cell is clkdlybuf4s50, not dlygate4sd3: the
+  // slow-corner model of the latter's 0.42/0.5 um high-Vt PMOS is broken
+  // (eight times its typical drive at ss), so its taps would not slow down
+  // with the rest of the macro.
   // Every tap falls one gate after the start and write flops have both
   // cleared, so the chain is idle at once rather than after a falling
   // ripple as long as its rise, and the clear pulse of the last tap lasts
