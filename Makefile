@@ -10,7 +10,7 @@ SEQ       = build/seq
 # sequencer ports in subcircuit order
 SEQ_PORTS = CLK RST_N ADDR WSEL WE DIN A SEL D WLEN VLOW WENA WENB WPD PRE_B SAE
 
-.PHONY: all seq stim patterns netlists test sim blocks clean pdk_root
+.PHONY: all seq stim patterns netlists test sim blocks clean pdk_root FORCE
 
 STIM      = build/stim
 VECTORS   = $(wildcard tests/cases/*.vec)
@@ -35,9 +35,16 @@ $(SEQ)/ottram_seq.spice: $(SEQ)/ottram_seq.json scripts/seq_netlist.py | pdk_roo
 
 # bench stimuli from the vector files
 # The half-select stimulus also watches every cell that no write touches.
-$(STIM)/%.spice: tests/cases/%.vec scripts/stimulus.py
+# Cell nodes are named as in the extracted array that sign-off simulates;
+# `make stim ARRAY_VIEW=schematic` names them for `signoff sim --schematic`.
+# The stimuli are always rewritten, since the view is not in their names.
+ARRAY_VIEW ?= extracted
+
+$(STIM)/%.spice: tests/cases/%.vec scripts/stimulus.py FORCE
 	mkdir -p $(STIM)
-	$(PYTHON) scripts/stimulus.py $(if $(filter half_select,$*),--disturb) $< $@
+	$(PYTHON) scripts/stimulus.py --view $(ARRAY_VIEW) $(if $(filter half_select,$*),--disturb) $< $@
+
+FORCE:
 
 # generated sources, committed with their generators
 patterns:

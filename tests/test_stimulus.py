@@ -66,7 +66,7 @@ def test_read_checks_compare_each_bit_its_own_way():
 
 
 def test_initial_state_sets_both_nodes():
-    deck = stimulus.generate(INIT.replace("init 2 0000", "init 2 8001") + "W 0 0 0\n", "case")
+    deck = stimulus.generate(INIT.replace("init 2 0000", "init 2 8001") + "W 0 0 0\n", "case", view="schematic")
     assert "v(xmacro.xarray.xrow2.xcol0.q)={vdd}" in deck
     assert "v(xmacro.xarray.xrow2.xcol0.qb)=0" in deck
     assert "v(xmacro.xarray.xrow2.xcol15.q)={vdd}" in deck
@@ -98,3 +98,17 @@ def test_bad_vectors_fail(text):
 def test_command_line_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "bad.vec").write_text(INIT + "W 0 0 q\n")
     assert stimulus.main(["stimulus.py", str(tmp_path / "bad.vec"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_cell_nodes_follow_the_array_view():
+    flat = stimulus.generate(INIT + "R 0 0 0\n", "case", view="extracted")
+    nested = stimulus.generate(INIT + "R 0 0 0\n", "case", view="schematic")
+    assert "v(xmacro.xarray.xrow3_xcol12_qb)=" in flat
+    assert "xrow3.xcol12" not in flat
+    assert "v(xmacro.xarray.xrow3.xcol12.qb)=" in nested
+    assert "xrow3_xcol12" not in nested
+
+
+def test_unknown_array_view_fails():
+    with pytest.raises(stimulus.VectorError):
+        stimulus.generate(INIT + "R 0 0 0\n", "case", view="layout")
