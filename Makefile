@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile  build of the macro's generated netlists
+# Makefile  build of the macro's generated netlists and layout
 # ----------------------------------------------------------------------------
 
 PYTHON   ?= python3
@@ -10,13 +10,13 @@ SEQ       = build/seq
 # sequencer ports in subcircuit order
 SEQ_PORTS = CLK RST_N ADDR WSEL WE DIN A SEL D WLEN VLOW WENA WENB WPD PRE_B SAE
 
-.PHONY: all seq stim patterns netlists test sim blocks clean pdk_root
+.PHONY: all seq stim layout pictures patterns netlists test sim blocks clean pdk_root
 
 STIM      = build/stim
 VECTORS   = $(wildcard tests/cases/*.vec)
 STIMULI   = $(patsubst tests/cases/%.vec,$(STIM)/%.spice,$(VECTORS))
 
-all: seq stim
+all: seq stim layout
 
 seq: $(SEQ)/ottram_seq.spice
 
@@ -33,6 +33,17 @@ $(SEQ)/ottram_seq.json $(SEQ)/ottram_seq.v &: rtl/ottram_seq.sv scripts/synth_se
 $(SEQ)/ottram_seq.spice: $(SEQ)/ottram_seq.json scripts/seq_netlist.py | pdk_root
 	$(PYTHON) scripts/seq_netlist.py --ports "$(SEQ_PORTS)" $< $(KIT_SPICE) $@
 
+# array layout
+# The GDS is drawn every time, in under a second, so a patched copy of the
+# script always gets its own GDS.
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
+
+layout:
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || \
+	  { echo "layout: $(KLAYOUT_PYTHON) cannot import klayout.db; set PYTHON_EXE to one that can" >&2; exit 1; }
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/array16x16.py build/gds/array16x16.gds
+
 # bench stimuli from the vector files
 # The half-select stimulus also watches every cell that no write touches.
 $(STIM)/%.spice: tests/cases/%.vec scripts/stimulus.py
@@ -47,6 +58,7 @@ netlists:
 	$(PYTHON) scripts/array_netlist.py spice/array16x16.spice
 	$(PYTHON) scripts/wires_netlist.py spice/wires.spice
 	$(PYTHON) scripts/write_bench.py benches/write.sp
+	$(PYTHON) scripts/array_hold_bench.py benches/array_hold.sp
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -60,5 +72,10 @@ CORNER ?= tt
 blocks: seq
 	signoff sim benches/blocks.toml seq colio sense rowdec coldrv --corner $(CORNER) --out build/blocks
 
+# layout pictures, committed
+pictures: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/array16x16.gds sedf10t doc/sedf10t_layout.png 800
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/gds/array16x16.gds array16x16 doc/array16x16_layout.png 800
+
 clean:
-	rm -rf $(SEQ) $(STIM)
+	rm -rf $(SEQ) $(STIM) build/gds

@@ -1,0 +1,295 @@
+# ----------------------------------------------------------------------------
+# array16x16.py  draws the SEDF10T cell and the 16 x 16 array
+# ----------------------------------------------------------------------------
+"""Writes the array's GDS: python array16x16.py OUT.gds [ROWS COLUMNS].
+
+The cell is drawn once, in um from its lower left corner, and tiled with
+mirrored neighbours. Rows alternate upright and flipped, so that a row shares
+its BL contacts with the row below or above and its WLA and WLB contacts and
+nwell with the other. Columns alternate upright and mirrored, so that a cell shares its
+VVSS contact, WL poly contact and VSS contacts with the cell beside it.
+Shapes on a shared edge are drawn whole in both cells and coincide.
+
+The halves of the cell are mirror images but for the cross-couple straps,
+which cross on metal 1 at two heights.
+
+Tap columns (nwell tap to VDDA, substrate tap to VSSA) stand at both ends of
+every row and after columns 4 and 10, at edges that share no VVSS contact;
+no diffusion lies more than 11.1 um from a tap.
+"""
+
+import sys
+
+import klayout.db as db
+
+# layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+
+# cell and tap column
+W = 3.56
+H = 3.93
+T = 1.08
+TAPS_AFTER = (4, 10)
+
+# row lines on metal 1
+WL_RAIL = (0.30, 0.53)
+VVSS_RAIL = (0.82, 1.05)
+VSS_RAIL = (1.635, 1.865)
+VDD_RAIL = (3.075, 3.305)
+
+# column lines on metal 2
+BL_X = 0.555
+WLA_X = 1.54
+WLB_X = W - WLA_X
+X = W / 2
+
+CELL = {
+    DIFF: [
+        # read buffer M9, M10; VVSS bar across the left edge
+        (0.275, -0.145, 0.835, 0.81),
+        (-0.145, 0.81, 0.835, 1.06),
+        # pull-downs M3, M6 and write access M8, M7
+        (-0.145, 1.33, 1.39, 2.17),
+        (1.39, 1.61, W - 1.39, 2.17),
+        (W - 1.39, 1.33, W + 0.145, 2.17),
+        # pull-ups M2, M5 and power gates M1, M4
+        (0.605, 2.77, W - 0.605, 3.19),
+        (1.215, 2.77, W - 1.215, 3.61),
+    ],
+    POLY: [
+        # WL: M9
+        (-0.165, 0.14, 0.965, 0.29),
+        (-0.165, 0.105, 0.165, 0.375),
+        # QB: M10, riser, M3 and block, M2
+        (0.145, 0.585, 0.965, 0.735),
+        (0.91, 0.585, 1.06, 1.20),
+        (0.14, 1.20, 1.14, 2.695),
+        (0.89, 2.64, 1.14, 3.32),
+        # Q: M6 and block, M5
+        (W - 1.14, 1.20, W - 0.14, 2.695),
+        (W - 1.14, 2.64, W - 0.89, 3.32),
+        # WLA: M8, M1; WLB: M7, M4
+        (WLA_X - 0.075, 1.48, WLA_X + 0.075, H),
+        (WLA_X - 0.135, H - 0.165, WLA_X + 0.135, H + 0.165),
+        (WLB_X - 0.075, 1.48, WLB_X + 0.075, H),
+        (WLB_X - 0.135, H - 0.165, WLB_X + 0.135, H + 0.165),
+    ],
+    LICON: [
+        (BL_X - 0.085, -0.085, BL_X + 0.085, 0.085),      # BL
+        (BL_X - 0.085, 0.345, BL_X + 0.085, 0.515),       # X, read side
+        (-0.085, 0.85, 0.085, 1.02),                      # VVSS
+        (-0.085, 0.155, 0.085, 0.325),                    # WL poly
+        (-0.085, 1.665, 0.085, 1.835),                    # VSS
+        (1.195, 1.665, 1.365, 1.835),                     # Q
+        (X - 0.085, 1.665, X + 0.085, 1.835),             # X, write side
+        (W - 1.365, 1.665, W - 1.195, 1.835),             # QB
+        (W - 0.085, 1.665, W + 0.085, 1.835),             # VSS
+        (0.665, 2.895, 0.835, 3.065),                     # Q
+        (X - 0.085, 3.105, X + 0.085, 3.275),             # VDD
+        (W - 0.835, 2.895, W - 0.665, 3.065),             # QB
+        (0.2, 2.36, 0.37, 2.53),                          # QB poly
+        (W - 0.37, 2.36, W - 0.2, 2.53),                  # Q poly
+        (WLA_X - 0.085, H - 0.085, WLA_X + 0.085, H + 0.085),   # WLA poly
+        (WLB_X - 0.085, H - 0.085, WLB_X + 0.085, H + 0.085),   # WLB poly
+    ],
+    NPC: [
+        (-0.185, 0.0, 0.185, 0.425),
+        (0.0, 2.26, 0.47, 2.63),
+        (W - 0.47, 2.26, W, 2.63),
+        (WLA_X - 0.185, H - 0.185, WLB_X + 0.185, H + 0.185),
+    ],
+    LI: [
+        (BL_X - 0.17, -0.085, BL_X + 0.17, 0.085),        # BL
+        (-0.165, 0.155, 0.165, 0.50),                     # WL
+        (-0.17, 0.85, 0.17, 1.02),                        # VVSS
+        (-0.085, 1.58, 0.085, 1.92),                      # VSS
+        (W - 0.085, 1.58, W + 0.085, 1.92),               # VSS
+        (X - 0.085, 3.025, X + 0.085, 3.355),             # VDD
+        # X
+        (BL_X - 0.17, 0.345, X + 0.085, 0.515),
+        (X - 0.085, 0.345, X + 0.085, 1.92),
+        # Q drains
+        (1.195, 1.585, 1.365, 2.53),
+        (0.665, 2.36, 1.365, 2.53),
+        (0.665, 2.36, 0.835, 3.145),
+        # QB drains
+        (W - 1.365, 1.585, W - 1.195, 2.53),
+        (W - 1.365, 2.36, W - 0.665, 2.53),
+        (W - 0.835, 2.36, W - 0.665, 3.145),
+        # gates
+        (0.2, 2.28, 0.37, 2.61),                          # QB
+        (W - 0.37, 2.28, W - 0.2, 2.935),                 # Q
+        (WLA_X - 0.085, H - 0.17, WLA_X + 0.085, H + 0.17),
+        (WLB_X - 0.085, H - 0.17, WLB_X + 0.085, H + 0.17),
+    ],
+    MCON: [
+        (BL_X - 0.085, -0.085, BL_X + 0.085, 0.085),      # BL
+        (-0.085, 0.33, 0.085, 0.50),                      # WL
+        (-0.085, 0.85, 0.085, 1.02),                      # VVSS
+        (-0.085, 1.665, 0.085, 1.835),                    # VSS
+        (W - 0.085, 1.665, W + 0.085, 1.835),             # VSS
+        (0.2, 2.36, 0.37, 2.53),                          # QB gates
+        (W - 1.365, 2.36, W - 1.195, 2.53),               # QB drains
+        (0.665, 2.735, 0.835, 2.905),                     # Q drains
+        (W - 0.37, 2.735, W - 0.2, 2.905),                # Q gates
+        (X - 0.085, 3.105, X + 0.085, 3.275),             # VDD
+        (WLA_X - 0.085, H - 0.085, WLA_X + 0.085, H + 0.085),   # WLA
+        (WLB_X - 0.085, H - 0.085, WLB_X + 0.085, H + 0.085),   # WLB
+    ],
+    MET1: [
+        (-0.145, WL_RAIL[0], W + 0.145, WL_RAIL[1]),
+        (-0.145, VVSS_RAIL[0], W + 0.145, VVSS_RAIL[1]),
+        (-0.145, VSS_RAIL[0], W + 0.145, VSS_RAIL[1]),
+        (-0.145, VDD_RAIL[0], W + 0.145, VDD_RAIL[1]),
+        # cross-couple straps
+        (0.14, 2.33, W - 1.135, 2.56),                    # QB
+        (0.605, 2.705, W - 0.14, 2.935),                  # Q
+        # pads for metal 2
+        (BL_X - 0.13, -0.16, BL_X + 0.13, 0.16),
+        (WLA_X - 0.13, H - 0.16, WLA_X + 0.13, H + 0.16),
+        (WLB_X - 0.13, H - 0.16, WLB_X + 0.13, H + 0.16),
+    ],
+    VIA: [
+        (BL_X - 0.075, -0.075, BL_X + 0.075, 0.075),
+        (WLA_X - 0.075, H - 0.075, WLA_X + 0.075, H + 0.075),
+        (WLB_X - 0.075, H - 0.075, WLB_X + 0.075, H + 0.075),
+    ],
+    MET2: [
+        (BL_X - 0.07, 0.0, BL_X + 0.07, H),
+        (WLA_X - 0.07, 0.0, WLA_X + 0.07, H),
+        (WLB_X - 0.07, 0.0, WLB_X + 0.07, H),
+        (BL_X - 0.13, -0.16, BL_X + 0.13, 0.16),
+        (WLA_X - 0.13, H - 0.16, WLA_X + 0.13, H + 0.16),
+        (WLB_X - 0.13, H - 0.16, WLB_X + 0.13, H + 0.16),
+    ],
+    NWELL: [(0.0, 2.51, W, H)],
+    NSDM: [(-0.27, -0.27, W + 0.27, 2.51)],
+    PSDM: [(0.0, 2.51, W, H)],
+}
+
+# tap column, its two metal-2 lines joining every row's supply rails
+VSSA_X = 0.30
+VDDA_X = 0.78
+
+TAP_COLUMN = {
+    TAP: [
+        (0.415, 1.54, T - 0.415, 1.96),                   # substrate
+        (0.415, 2.98, T - 0.415, 3.40),                   # nwell
+    ],
+    LICON: [
+        (0.455, 1.665, 0.625, 1.835),
+        (0.455, 3.105, 0.625, 3.275),
+    ],
+    LI: [
+        (0.455, 1.58, 0.625, 1.92),
+        (0.455, 3.02, 0.625, 3.36),
+    ],
+    MCON: [
+        (0.455, 1.665, 0.625, 1.835),
+        (0.455, 3.105, 0.625, 3.275),
+    ],
+    MET1: [
+        (0.0, WL_RAIL[0], T, WL_RAIL[1]),
+        (0.0, VVSS_RAIL[0], T, VVSS_RAIL[1]),
+        (0.0, VSS_RAIL[0], T, VSS_RAIL[1]),
+        (0.0, VDD_RAIL[0], T, VDD_RAIL[1]),
+        (VSSA_X - 0.13, 1.59, VSSA_X + 0.13, 1.91),
+        (VDDA_X - 0.13, 3.03, VDDA_X + 0.13, 3.35),
+    ],
+    VIA: [
+        (VSSA_X - 0.075, 1.675, VSSA_X + 0.075, 1.825),
+        (VDDA_X - 0.075, 3.115, VDDA_X + 0.075, 3.265),
+    ],
+    MET2: [
+        (VSSA_X - 0.07, 0.0, VSSA_X + 0.07, H),
+        (VDDA_X - 0.07, 0.0, VDDA_X + 0.07, H),
+        (VSSA_X - 0.13, 1.59, VSSA_X + 0.13, 1.91),
+        (VDDA_X - 0.13, 3.03, VDDA_X + 0.13, 3.35),
+    ],
+    NWELL: [(0.0, 2.51, T, H)],
+    PSDM: [(0.27, 1.415, T - 0.27, 2.085)],
+    NSDM: [(0.0, 2.085, T, H)],
+}
+
+
+def draw(layout, name, shapes):
+    cell = layout.create_cell(name)
+    for layer, boxes in shapes.items():
+        index = layout.layer(*layer)
+        for box in boxes:
+            cell.shapes(index).insert(db.DBox(*box))
+    return cell
+
+
+def column_origins(columns):
+    """Left edges of the cell columns and of the tap columns."""
+    cells, taps = [], [0.0]
+    x = T
+    for c in range(columns):
+        cells.append(x)
+        x += W
+        if c in TAPS_AFTER and c != columns - 1:
+            taps.append(x)
+            x += T
+    taps.append(x)
+    return cells, taps
+
+
+def array(rows, columns, name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    bitcell = draw(layout, "sedf10t", CELL)
+    tap = draw(layout, "sedf10t_tap", TAP_COLUMN)
+    top = layout.create_cell(name)
+    cells, taps = column_origins(columns)
+
+    # odd rows flipped, odd columns mirrored
+    def place(cell, x, r, mirrored):
+        flipped = r % 2 == 1
+        code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}
+        origin = (x + (W if mirrored else 0.0), (r + flipped) * H)
+        top.insert(db.DCellInstArray(cell.cell_index(),
+                                     db.DTrans(code[(mirrored, flipped)], *origin)))
+
+    for r in range(rows):
+        for c in range(columns):
+            place(bitcell, cells[c], r, c % 2 == 1)
+        for x in taps:
+            place(tap, x, r, False)
+
+    # port labels
+    def label(layer, text, x, y):
+        top.shapes(layout.layer(*layer)).insert(db.DText(text, x, y))
+
+    for c in range(columns):
+        for line, x in (("BL", BL_X), ("WLA", WLA_X), ("WLB", WLB_X)):
+            label(MET2_LABEL, f"{line}{c}", cells[c] + (W - x if c % 2 else x), H / 2)
+    for r in range(rows):
+        for line, rail in (("WL", WL_RAIL), ("VVSS", VVSS_RAIL)):
+            y = sum(rail) / 2
+            label(MET1_LABEL, f"{line}{r}", T / 2, (r + 1) * H - y if r % 2 else r * H + y)
+    label(MET2_LABEL, "VDDA", VDDA_X, H / 2)
+    label(MET2_LABEL, "VSSA", VSSA_X, H / 2)
+    return layout
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/array16x16.gds"
+    rows, columns = (int(v) for v in sys.argv[2:4]) if len(sys.argv) > 3 else (16, 16)
+    name = "array16x16" if (rows, columns) == (16, 16) else f"array{rows}x{columns}"
+    array(rows, columns, name).write(out)
