@@ -6,9 +6,10 @@
 The cell is drawn once, in um from its lower left corner, and tiled with
 mirrored neighbours. Rows alternate upright and flipped, so that a row shares
 its BL contacts with the row below or above and its WLA and WLB contacts and
-nwell with the other. Columns alternate upright and mirrored, so that a cell shares its
-VVSS contact, WL poly contact and VSS contacts with the cell beside it.
-Shapes on a shared edge are drawn whole in both cells and coincide.
+nwell with the other. Columns alternate upright and mirrored, so that a cell
+shares its VVSS contact, WL poly contact and VSS contacts with the cell
+beside it. Shapes on a shared edge are drawn whole in both cells and
+coincide.
 
 The halves of the cell are mirror images but for the cross-couple straps,
 which cross on metal 1 at two heights.
@@ -41,7 +42,7 @@ NPC = (95, 20)
 
 # cell and tap column
 W = 3.56
-H = 3.93
+H = 3.68
 T = 1.08
 TAPS_AFTER = (4, 10)
 
@@ -49,7 +50,7 @@ TAPS_AFTER = (4, 10)
 WL_RAIL = (0.30, 0.53)
 VVSS_RAIL = (0.82, 1.05)
 VSS_RAIL = (1.635, 1.865)
-VDD_RAIL = (3.075, 3.305)
+VDD_RAIL = (2.995, 3.225)
 
 # column lines on metal 2
 BL_X = 0.555
@@ -67,8 +68,8 @@ CELL = {
         (1.39, 1.61, W - 1.39, 2.17),
         (W - 1.39, 1.33, W + 0.145, 2.17),
         # pull-ups M2, M5 and power gates M1, M4
-        (0.605, 2.77, W - 0.605, 3.19),
-        (1.215, 2.77, W - 1.215, 3.61),
+        (0.605, 2.69, W - 0.605, 3.11),
+        (1.215, 2.69, W - 1.215, 3.53),
     ],
     POLY: [
         # WL: M9
@@ -77,16 +78,20 @@ CELL = {
         # QB: M10, riser, M3 and block, M2
         (0.145, 0.585, 0.965, 0.735),
         (0.91, 0.585, 1.06, 1.20),
-        (0.14, 1.20, 1.14, 2.695),
-        (0.89, 2.64, 1.14, 3.32),
+        (0.14, 1.20, 1.14, 2.615),
+        (0.89, 2.56, 1.14, 3.24),
         # Q: M6 and block, M5
-        (W - 1.14, 1.20, W - 0.14, 2.695),
-        (W - 1.14, 2.64, W - 0.89, 3.32),
+        (W - 1.14, 1.20, W - 0.14, 2.615),
+        (W - 1.14, 2.56, W - 0.89, 3.24),
         # WLA: M8, M1; WLB: M7, M4
+        # The power gates of two rows stand 0.3 um apart, too close for a
+        # contact, so each line reaches its contact by an arm over the pull-ups.
         (WLA_X - 0.075, 1.48, WLA_X + 0.075, H),
-        (WLA_X - 0.135, H - 0.165, WLA_X + 0.135, H + 0.165),
+        (0.635, H - 0.075, WLA_X + 0.075, H + 0.075),
+        (0.635, H - 0.135, 0.965, H + 0.135),
         (WLB_X - 0.075, 1.48, WLB_X + 0.075, H),
-        (WLB_X - 0.135, H - 0.165, WLB_X + 0.135, H + 0.165),
+        (WLB_X - 0.075, H - 0.075, W - 0.635, H + 0.075),
+        (W - 0.965, H - 0.135, W - 0.635, H + 0.135),
     ],
     LICON: [
         (BL_X - 0.085, -0.085, BL_X + 0.085, 0.085),      # BL
@@ -98,19 +103,20 @@ CELL = {
         (X - 0.085, 1.665, X + 0.085, 1.835),             # X, write side
         (W - 1.365, 1.665, W - 1.195, 1.835),             # QB
         (W - 0.085, 1.665, W + 0.085, 1.835),             # VSS
-        (0.665, 2.895, 0.835, 3.065),                     # Q
-        (X - 0.085, 3.105, X + 0.085, 3.275),             # VDD
-        (W - 0.835, 2.895, W - 0.665, 3.065),             # QB
+        (0.665, 2.815, 0.835, 2.985),                     # Q
+        (X - 0.085, 3.025, X + 0.085, 3.195),             # VDD
+        (W - 0.835, 2.815, W - 0.665, 2.985),             # QB
         (0.2, 2.36, 0.37, 2.53),                          # QB poly
         (W - 0.37, 2.36, W - 0.2, 2.53),                  # Q poly
-        (WLA_X - 0.085, H - 0.085, WLA_X + 0.085, H + 0.085),   # WLA poly
-        (WLB_X - 0.085, H - 0.085, WLB_X + 0.085, H + 0.085),   # WLB poly
+        (0.715, H - 0.085, 0.885, H + 0.085),             # WLA poly
+        (W - 0.885, H - 0.085, W - 0.715, H + 0.085),     # WLB poly
     ],
     NPC: [
         (-0.185, 0.0, 0.185, 0.425),
         (0.0, 2.26, 0.47, 2.63),
         (W - 0.47, 2.26, W, 2.63),
-        (WLA_X - 0.185, H - 0.185, WLB_X + 0.185, H + 0.185),
+        (0.615, H - 0.185, 0.985, H + 0.185),
+        (W - 0.985, H - 0.185, W - 0.615, H + 0.185),
     ],
     LI: [
         (BL_X - 0.17, -0.085, BL_X + 0.17, 0.085),        # BL
@@ -118,23 +124,23 @@ CELL = {
         (-0.17, 0.85, 0.17, 1.02),                        # VVSS
         (-0.085, 1.58, 0.085, 1.92),                      # VSS
         (W - 0.085, 1.58, W + 0.085, 1.92),               # VSS
-        (X - 0.085, 3.025, X + 0.085, 3.355),             # VDD
+        (X - 0.085, 2.945, X + 0.085, 3.275),             # VDD
         # X
         (BL_X - 0.17, 0.345, X + 0.085, 0.515),
         (X - 0.085, 0.345, X + 0.085, 1.92),
         # Q drains
         (1.195, 1.585, 1.365, 2.53),
         (0.665, 2.36, 1.365, 2.53),
-        (0.665, 2.36, 0.835, 3.145),
+        (0.665, 2.36, 0.835, 3.065),
         # QB drains
         (W - 1.365, 1.585, W - 1.195, 2.53),
         (W - 1.365, 2.36, W - 0.665, 2.53),
-        (W - 0.835, 2.36, W - 0.665, 3.145),
+        (W - 0.835, 2.36, W - 0.665, 3.065),
         # gates
-        (0.2, 2.28, 0.37, 2.61),                          # QB
-        (W - 0.37, 2.28, W - 0.2, 2.935),                 # Q
-        (WLA_X - 0.085, H - 0.17, WLA_X + 0.085, H + 0.17),
-        (WLB_X - 0.085, H - 0.17, WLB_X + 0.085, H + 0.17),
+        (0.2, 2.05, 0.37, 2.61),                          # QB
+        (W - 0.37, 2.28, W - 0.2, 2.67),                  # Q
+        (0.715, H - 0.17, 0.885, H + 0.17),               # WLA
+        (W - 0.885, H - 0.17, W - 0.715, H + 0.17),       # WLB
     ],
     MCON: [
         (BL_X - 0.085, -0.085, BL_X + 0.085, 0.085),      # BL
@@ -142,13 +148,13 @@ CELL = {
         (-0.085, 0.85, 0.085, 1.02),                      # VVSS
         (-0.085, 1.665, 0.085, 1.835),                    # VSS
         (W - 0.085, 1.665, W + 0.085, 1.835),             # VSS
-        (0.2, 2.36, 0.37, 2.53),                          # QB gates
-        (W - 1.365, 2.36, W - 1.195, 2.53),               # QB drains
-        (0.665, 2.735, 0.835, 2.905),                     # Q drains
-        (W - 0.37, 2.735, W - 0.2, 2.905),                # Q gates
-        (X - 0.085, 3.105, X + 0.085, 3.275),             # VDD
-        (WLA_X - 0.085, H - 0.085, WLA_X + 0.085, H + 0.085),   # WLA
-        (WLB_X - 0.085, H - 0.085, WLB_X + 0.085, H + 0.085),   # WLB
+        (0.2, 2.05, 0.37, 2.22),                          # QB gates
+        (W - 1.365, 2.05, W - 1.195, 2.22),               # QB drains
+        (0.665, 2.42, 0.835, 2.59),                       # Q drains
+        (W - 0.37, 2.42, W - 0.2, 2.59),                  # Q gates
+        (X - 0.085, 3.025, X + 0.085, 3.195),             # VDD
+        (0.715, H - 0.085, 0.885, H + 0.085),             # WLA
+        (W - 0.885, H - 0.085, W - 0.715, H + 0.085),     # WLB
     ],
     MET1: [
         (-0.145, WL_RAIL[0], W + 0.145, WL_RAIL[1]),
@@ -156,12 +162,12 @@ CELL = {
         (-0.145, VSS_RAIL[0], W + 0.145, VSS_RAIL[1]),
         (-0.145, VDD_RAIL[0], W + 0.145, VDD_RAIL[1]),
         # cross-couple straps
-        (0.14, 2.33, W - 1.135, 2.56),                    # QB
-        (0.605, 2.705, W - 0.14, 2.935),                  # Q
-        # pads for metal 2
+        (0.14, 2.02, W - 1.135, 2.25),                    # QB
+        (0.605, 2.39, W - 0.14, 2.62),                    # Q
+        # to metal 2
         (BL_X - 0.13, -0.16, BL_X + 0.13, 0.16),
-        (WLA_X - 0.13, H - 0.16, WLA_X + 0.13, H + 0.16),
-        (WLB_X - 0.13, H - 0.16, WLB_X + 0.13, H + 0.16),
+        (0.655, H - 0.16, WLA_X + 0.13, H + 0.16),
+        (WLB_X - 0.13, H - 0.16, W - 0.655, H + 0.16),
     ],
     VIA: [
         (BL_X - 0.075, -0.075, BL_X + 0.075, 0.075),
@@ -188,19 +194,19 @@ VDDA_X = 0.78
 TAP_COLUMN = {
     TAP: [
         (0.415, 1.54, T - 0.415, 1.96),                   # substrate
-        (0.415, 2.98, T - 0.415, 3.40),                   # nwell
+        (0.415, 2.90, T - 0.415, 3.32),                   # nwell
     ],
     LICON: [
         (0.455, 1.665, 0.625, 1.835),
-        (0.455, 3.105, 0.625, 3.275),
+        (0.455, 3.025, 0.625, 3.195),
     ],
     LI: [
         (0.455, 1.58, 0.625, 1.92),
-        (0.455, 3.02, 0.625, 3.36),
+        (0.455, 2.94, 0.625, 3.28),
     ],
     MCON: [
         (0.455, 1.665, 0.625, 1.835),
-        (0.455, 3.105, 0.625, 3.275),
+        (0.455, 3.025, 0.625, 3.195),
     ],
     MET1: [
         (0.0, WL_RAIL[0], T, WL_RAIL[1]),
@@ -208,17 +214,17 @@ TAP_COLUMN = {
         (0.0, VSS_RAIL[0], T, VSS_RAIL[1]),
         (0.0, VDD_RAIL[0], T, VDD_RAIL[1]),
         (VSSA_X - 0.13, 1.59, VSSA_X + 0.13, 1.91),
-        (VDDA_X - 0.13, 3.03, VDDA_X + 0.13, 3.35),
+        (VDDA_X - 0.13, 2.95, VDDA_X + 0.13, 3.27),
     ],
     VIA: [
         (VSSA_X - 0.075, 1.675, VSSA_X + 0.075, 1.825),
-        (VDDA_X - 0.075, 3.115, VDDA_X + 0.075, 3.265),
+        (VDDA_X - 0.075, 3.035, VDDA_X + 0.075, 3.185),
     ],
     MET2: [
         (VSSA_X - 0.07, 0.0, VSSA_X + 0.07, H),
         (VDDA_X - 0.07, 0.0, VDDA_X + 0.07, H),
         (VSSA_X - 0.13, 1.59, VSSA_X + 0.13, 1.91),
-        (VDDA_X - 0.13, 3.03, VDDA_X + 0.13, 3.35),
+        (VDDA_X - 0.13, 2.95, VDDA_X + 0.13, 3.27),
     ],
     NWELL: [(0.0, 2.51, T, H)],
     PSDM: [(0.27, 1.415, T - 0.27, 2.085)],
