@@ -278,6 +278,10 @@ def array(rows, columns, name):
         for x in taps:
             place(tap, x, r, False)
 
+    # An odd row count leaves the last nwell open at the top edge.
+    if rows % 2:
+        top.shapes(layout.layer(*NWELL)).insert(db.DBox(0.0, rows * H, taps[-1] + T, rows * H + 0.05))
+
     # port labels
     def label(layer, text, x, y):
         top.shapes(layout.layer(*layer)).insert(db.DText(text, x, y))
