@@ -16,7 +16,7 @@ which cross on metal 1 at two heights.
 
 Tap columns (nwell tap to VDDA, substrate tap to VSSA) stand at both ends of
 every row and after columns 4 and 10, at edges that share no VVSS contact;
-no diffusion lies more than 11.1 um from a tap.
+no diffusion lies more than 11 um from a tap.
 """
 
 import sys
@@ -41,7 +41,7 @@ PSDM = (94, 20)
 NPC = (95, 20)
 
 # cell and tap column
-W = 3.56
+W = 3.51
 H = 3.68
 T = 1.08
 TAPS_AFTER = (4, 10)
