@@ -280,7 +280,8 @@ def array(rows, columns, name):
 
     # An odd row count leaves the last nwell open at the top edge.
     if rows % 2:
-        top.shapes(layout.layer(*NWELL)).insert(db.DBox(0.0, rows * H, taps[-1] + T, rows * H + 0.05))
+        strip = db.DBox(0.0, rows * H, taps[-1] + T, rows * H + 0.05)
+        top.shapes(layout.layer(*NWELL)).insert(strip)
 
     # port labels
     def label(layer, text, x, y):
