@@ -48,6 +48,5 @@ xcap2 in_clk dout2 0 0 vbench vbench cap_q2 sky130_fd_sc_hd__dfxtp_1
 xcap3 in_clk dout3 0 0 vbench vbench cap_q3 sky130_fd_sc_hd__dfxtp_1
 
 * macro netlists above the listed cells
-.include $ROOT/spice/array16x16.spice
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/ottram.spice

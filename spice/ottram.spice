@@ -2,8 +2,8 @@
 * ottram.spice  256-bit SEDF10T macro top
 * ----------------------------------------------------------------------------
 * VDDA and VSSA feed the array alone, so its hold current can be taken apart;
-* on the chip they are tied to VDD and VSS. The array's wire loads are the
-* estimates of wires.spice until the drawn array replaces them.
+* on the chip they are tied to VDD and VSS. The array is simulated as its
+* extraction; wires.spice adds the estimated runs to the undrawn periphery.
 
 .subckt ottram CLK RST_N ADDR0 ADDR1 ADDR2 ADDR3 WSEL0 WSEL1 WE DIN0 DIN1 DIN2 DIN3
 + DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS VDDA VSSA
@@ -22,7 +22,7 @@ xcoldrv SEL0 SEL1 SEL2 SEL3 D0 D1 D2 D3 WENA WENB
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 VDD VSS coldrv
 
-* array and its wire loads
+* array and the periphery runs of its lines
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15
