@@ -12,7 +12,8 @@ of spice/wires.spice. Device junctions and gates are not in the sum: the
 deck draws the cells and drivers on each line as transistors.
 
 The deck runs in $SIGNOFF_DIR after $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-and every measure it prints is printed again as "name = number". The script
+with the start-up file that signoff names in $SPICE_USERINIT_DIR (one
+thread), and every measure it prints is printed again as "name = number". The script
 exits non-zero when ngspice fails, a measure fails, or a load is missing.
 """
 
@@ -119,6 +120,7 @@ def run(deck_path, environment):
         header = environment["SIGNOFF_HEADER"]
         netlist = environment["SIGNOFF_NETLIST"]
         folder = Path(environment["SIGNOFF_DIR"])
+        environment["SPICE_USERINIT_DIR"]
     except KeyError as error:
         raise LoadError(f"{error.args[0]} is not set") from None
     loads = line_loads(Path(netlist).read_text())
@@ -133,7 +135,6 @@ def run(deck_path, environment):
         body,
     ])
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
