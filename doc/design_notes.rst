@@ -113,6 +113,30 @@ errors of 16 with a clock-to-DOUT time of 2.99 ns. The sequencer bench (kit
 transistor cells, 50 fF loads) gives an SAE-fall to WL-fall margin of 0.79 ns
 at tt, 1.70 ns at ss and 0.50 ns at ff.
 
+3.3 Chain recovery below 1.35 V
+-------------------------------
+*Failed.* At ss and 1.2 V the pattern read 79 of 152 bits wrong. Every
+other access was dropped: start rose at 852, 952 and 1052 ns for clock
+edges every 50 ns from 850 ns.
+
+*Cause.* A tap takes about 4 ns there, so the chain rose for about 40 ns,
+and once tap 10 cleared the start flop the falling edge rippled down the
+same ten cells for as long again. Tap 10 was still high at the next rising
+edge and held the start flop cleared.
+
+*Fix.* Each tap after the first delay cell goes through an AND with
+busy (start or write), so every tap falls one gate after both flops have
+cleared, and the clear pulse of tap 10 lasts until both are low. The
+sequencer bench at ss and 1.2 V (schematic) puts the fall of tap 10 0.77 ns
+before the next edge, where before it came after it. A tap is now about
+0.75 ns at tt, 1.6 ns at ss and 0.45 ns at ff, and the write phases widen
+with it (WENA 3.2 ns at ss, from 2.8). The pattern at ss (schematic array
+with the estimated wire loads, before the array was drawn) then read 0
+wrong at 1.3 and 1.25 V and 6 of 152 at 1.2 V, where tap 10 falls only
+0.77 ns before the next edge and a write following a run of reads did
+not take. The stretch row at 1.2 V stays unmet; the macro works at ss
+down to 1.25 V at 20 MHz.
+
 4. Benches
 ==========
 
