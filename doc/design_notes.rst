@@ -132,10 +132,11 @@ before the next edge, where before it came after it. A tap is now about
 0.75 ns at tt, 1.6 ns at ss and 0.45 ns at ff, and the write phases widen
 with it (WENA 3.2 ns at ss, from 2.8). The pattern at ss (schematic array
 with the estimated wire loads, before the array was drawn) then read 0
-wrong at 1.3 and 1.25 V and 6 of 152 at 1.2 V, where tap 10 falls only
-0.77 ns before the next edge and a write following a run of reads did
-not take. The stretch row at 1.2 V stays unmet; the macro works at ss
-down to 1.25 V at 20 MHz.
+wrong at 1.3 and 1.25 V, and 6 of 152 at 1.2 V: the four bits of the word
+written in cycle 38, the first write after a run of 19 reads, read back in
+cycle 57, and two bits read in cycle 25. Those six were not traced
+further. The stretch row at 1.2 V stays unmet; the macro works at ss down
+to 1.25 V at 20 MHz.
 
 4. Benches
 ==========
