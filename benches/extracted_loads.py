@@ -39,6 +39,9 @@ FAILED = (
 )
 
 
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!:?\s*measure)|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+
 class LoadError(Exception):
     pass
 
@@ -102,15 +105,17 @@ def line_loads(text):
 
 
 def figures(log):
-    """Measures printed by ngspice; a failed one raises."""
+    """Measures printed by ngspice, a failed one as None; an error raises."""
     values = {}
     for line in log.splitlines():
+        if ERROR.search(line):
+            raise LoadError(f"ngspice: {line.strip()[:200]}")
         for pattern in FAILED:
             failed = pattern.match(line)
             if failed:
-                raise LoadError(f"measure {failed.group(1)} failed")
+                values[failed.group(1)] = None
         match = MEASURE.match(line)
-        if match:
+        if match and match.group(1) not in values:
             values[match.group(1)] = float(match.group(2))
     return values
 
@@ -142,7 +147,7 @@ def run(deck_path, environment):
     if result.returncode != 0:
         raise LoadError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
     values = figures(log)
-    if not values:
+    if not any(value is not None for value in values.values()):
         raise LoadError(f"ngspice printed no measure; see {folder / 'run.log'}")
     return loads, values
 
@@ -159,7 +164,7 @@ def main(argv):
     for kind, femto in loads.items():
         print(f"c_{kind.lower()}_ff = {femto:.4f}")
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
     return 0
 
 

@@ -76,13 +76,22 @@ def test_garbled_capacitor_fails():
         extracted_loads.line_loads(netlist(extra=["Cw901 BL1 VSSA lots"]))
 
 
-def test_measures_are_read_and_a_failed_one_raises():
+def test_measures_are_read_and_a_failed_one_has_no_value():
     log = "t_write0_ns         =  2.35720e+00\nnoise line\n"
     assert extracted_loads.figures(log) == {"t_write0_ns": pytest.approx(2.3572)}
+    failed = extracted_loads.figures(
+        "Error: measure  tx  when(WHEN) : out of interval\n"
+        " .meas tran tx when v(a)=5 rise=1 failed!\n"
+        "ty                  =   failed\n" + log)
+    assert failed["tx"] is None and failed["ty"] is None
+    assert failed["t_write0_ns"] == pytest.approx(2.3572)
+
+
+def test_an_ngspice_error_raises():
     with pytest.raises(extracted_loads.LoadError):
-        extracted_loads.figures(log + "ty                  =   failed\n")
+        extracted_loads.figures("Error: unknown subckt: x1 a b nosuch\n")
     with pytest.raises(extracted_loads.LoadError):
-        extracted_loads.figures(log + " .meas tran tx when v(a)=5 rise=1 failed!\n")
+        extracted_loads.figures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
 
 
 def test_run_needs_the_signoff_environment(tmp_path):
