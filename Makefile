@@ -47,6 +47,7 @@ netlists:
 	$(PYTHON) scripts/array_netlist.py spice/array16x16.spice
 	$(PYTHON) scripts/wires_netlist.py spice/wires.spice
 	$(PYTHON) scripts/write_bench.py benches/write.sp
+	$(PYTHON) scripts/read_window_bench.py benches/read_window.sp
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -55,10 +56,10 @@ test:
 sim: all
 	signoff sim signoff/ottram.toml checkerboard --corner tt
 
-# the five block benches at one corner, while designing
+# the block benches at one corner, while designing
 CORNER ?= tt
 blocks: seq
-	signoff sim benches/blocks.toml seq colio sense rowdec coldrv --corner $(CORNER) --out build/blocks
+	signoff sim benches/blocks.toml seq colio sense rowdec coldrv latch_switch --corner $(CORNER) --out build/blocks
 
 clean:
 	rm -rf $(SEQ) $(STIM)
