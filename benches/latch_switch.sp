@@ -60,18 +60,21 @@ XCELL  BL WL0 0 0 VVSS0 VDD 0 sedf10t
 * the latch node while the latch's enable is above 90%, where the close
 * starts, and keeps its value until the next opening. low_close and
 * high_close show it while the latch sits at a settled 0 or 1 between
-* closes.
+* closes, and high_flag marks a settled 1. A latch node at VDD is kicked
+* above the rail as the close starts, so held can read above VDD on a close
+* that latched 1; switch_high is only a loose bound.
 Btrack 0 held i='v(xsense.sae_local) > 0.9*vdd ? 0.1*(v(xsense.latch) - v(held)) : 0'
 Cheld  held 0 1p
 Rheld  held 0 1g
 Blow   low_close  0 v='v(xsense.sae_local) < 0.1*vdd && v(xsense.latch) < 0.1*vdd ? v(held) : 0'
 Bhigh  high_close 0 v='v(xsense.sae_local) < 0.1*vdd && v(xsense.latch) > 0.9*vdd ? v(held) : vdd'
+Bflag  high_flag  0 v='v(xsense.sae_local) < 0.1*vdd && v(xsense.latch) > 0.9*vdd ? vdd : 0'
 
-.save v(BL) v(xsense.sense0) v(xsense.latch) v(xsense.sae_local) v(held) v(low_close) v(high_close)
+.save v(BL) v(xsense.sense0) v(xsense.latch) v(xsense.sae_local) v(held) v(low_close) v(high_close) v(high_flag)
 .tran 0.1n {stop} 0 0.5n
 .meas tran switch_low  max v(low_close)  from={start} to={stop}
 .meas tran switch_high min v(high_close) from={start} to={stop}
-.meas tran t_first_high when v(high_close)={0.95*vdd} fall=1
+.meas tran t_first_high when v(high_flag)={vdd/2} rise=1
 .meas tran switch_low_mv    param='t_first_high > 0 ? switch_low*1e3 : 0'
 .meas tran switch_high_mv   param='switch_high*1e3'
 .meas tran switch_share     param='t_first_high > 0 ? switch_low/vdd : 0'

@@ -82,6 +82,52 @@ conductance floor, so the curves there are not trustworthy.
 *Fix.* The sweep stops at 0.1 V, and a supply counts only while the hold
 margin is at least a tenth of it.
 
+2.3 Latch switching point read on an unsettled mux
+--------------------------------------------------
+*Failed.* The first switching-point bench (benches/latch_switch.sp, a 30 pF
+bitline, the latch open for 1 ns of every 2 ns, the skewed inverter's output
+recorded at each close) put the switching point of the sense mux and latch
+at 1.02 V, 0.68 of VDD, at tt (schematic).
+
+*Cause.* Near mid-rail both devices of each transmission gate, in the mux and
+at the latch input, are barely on, and the skewed inverter drives them
+weakly. Each time SAE opened on a latch holding 0, the latch pulled the
+output down by about 0.3 V, and 1 ns later the latch node had come back only
+to about 0.7 V with the output at 0.95 V. The figure was the output, not the
+level that the latch decided on.
+
+*Fix.* The latch is open for 6 ns of each close period, and the bench records
+the latch node itself where its enable falls through 90%. tt then gives
+0.74 V, 0.50 of VDD. In a read of 1 the output has been low for the whole
+window, so the switching point of a settled output is the one that the hold
+margin of the read_window bench needs.
+
+2.4 Latch closes that did not resolve at ss
+-------------------------------------------
+*Failed.* With closes of 2 ns and a 3 us ramp, the 30-sample run of the
+switching-point bench at ss reported no close that latched 1 in 11 samples.
+With closes of 4 ns and an 8 us ramp, 5 samples still failed on
+t_first_high (schematic).
+
+*Cause.* Two things. At ss, 1.35 V and 0 C, the minimum latch with its
+stacked clocked keeper regenerates slowly from near its switching point: in
+sample 10 a close at 0.93 V left the latch node at 0.76 V and its complement
+at 0.73 V nearly 4 ns later, so the bench counted it as neither 0 nor 1.
+The next close latched 1, but the latch node, at VDD, was kicked above the
+rail as the close started, and the bench took 1.40 V as that close's level,
+above the 95% of VDD that t_first_high looked for. A read is exposed to neither,
+because the latch node sits at a rail when SAE closes in both reads of the
+read_window bench: within 16 mV of ground in the read of 1, and past 50%
+at least 3.6 ns before the close in the read of 0 at ss.
+
+*Fix.* Closes of 4 ns in a 10 ns period, a 400 pF bitline to keep the steps
+small and an 8 us run at 1.35 V, and a first settled 1 is found from the
+latch's state alone (high_flag), not from the recorded level. The ss run
+then finds a switching point in all 30 samples, 0.45 to 0.73 of VDD. Over
+the five corners, 30 samples each, the lowest is 0.351 of VDD (sf, sample
+22), so the read_window bench takes 0.35; the tt, ff, sf and fs runs were
+made before high_flag, which changes only how a settled 1 is found.
+
 3. Sequencer
 ============
 

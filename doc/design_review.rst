@@ -147,3 +147,32 @@ only in the simulator's device bypass (5.7 against 4.9% at tt), because the
 bench keeps a 20 ns step ceiling through its 15 us clock-high hold. The
 margin to the 10% limit is larger than that, and the corner work will
 settle the step.
+
+4. Findings on the first cut
+============================
+
+Findings on the first cut are entered here as their runs settle them. The
+table gives the one on the read window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - F7
+     - SAE closes the latch on tap 5 whatever the bitline does, and the
+       read bench is nominal; a slow cell under mismatch, or fast taps
+       against a heavy bitline, can be latched wrong.
+     - serious
+     - None needed: every margin is positive, so the read windows (SAE
+       taps 1 to 5, WL closing on tap 6, precharge on tap 7) stand.
+     - read_window bench, one column through the sequencer, 30 samples at
+       every corner, rows of the project's own. Setup margin worst 0.98 ns
+       at ff (3.89 ss, 1.65 tt, 4.07 sf, 1.82 fs), hold margin worst
+       466 mV at fs, both reads right in every sample. Outside CI, 0.90 ns
+       at ff with the bitline wire at 24 fF, 4.02 ns at ss with 16 fF.
+       Schematic, signoff sim, not a whole sign-off run.

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# test_read_window_bench.py  the read-window bench holds what it claims
+# ----------------------------------------------------------------------------
+import os
+import re
+
+import read_window_bench
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def cell_lines(deck):
+    return [line.split() for line in deck.splitlines() if re.match(r"xr\d+c\d+ ", line)]
+
+
+def stored_q(deck):
+    values = {}
+    for name, level in re.findall(r"v\((xr\d+c\d+)\.q\)=(\{vdd\}|0)", deck):
+        values[name] = 1 if level == "{vdd}" else 0
+    return values
+
+
+def test_committed_deck_is_generated():
+    with open(os.path.join(ROOT, "benches", "read_window.sp")) as handle:
+        assert handle.read() == read_window_bench.deck()
+
+
+def test_column_under_test_holds_sixteen_cells():
+    cells = cell_lines(read_window_bench.deck())
+    on_bl0 = [cell for cell in cells if cell[1] == "bl0"]
+    assert len(on_bl0) == 16
+    assert sorted(cell[2] for cell in on_bl0) == sorted(f"wl{row}" for row in range(16))
+    # each cell sits on its own row's WL and VVSS
+    for cell in cells:
+        row = cell[0][2:].split("c")[0]
+        assert cell[2] == f"wl{row}" and cell[5] == f"vvss{row}"
+
+
+def test_read_rows_are_full():
+    cells = cell_lines(read_window_bench.deck())
+    for row in (read_window_bench.READ_ZERO_ROW, read_window_bench.READ_ONE_ROW):
+        assert sorted(cell[1] for cell in cells if cell[2] == f"wl{row}") == sorted(f"bl{c}" for c in range(16))
+
+
+def test_stored_data_and_complements():
+    deck = read_window_bench.deck()
+    q = stored_q(deck)
+    assert len(q) == len(cell_lines(deck))
+    for name, bit in q.items():
+        assert f"v({name}.qb)={'0' if bit else '{vdd}'}" in deck
+    zero, one = read_window_bench.READ_ZERO_ROW, read_window_bench.READ_ONE_ROW
+    assert q[f"xr{zero}c0"] == 0 and q[f"xr{one}c0"] == 1
+    # every other cell of column 0 stores 1, the value that leaks onto BL
+    assert all(q[f"xr{row}c0"] == 1 for row in range(16) if row != zero)
+    # the row read first stores 0 in all 16 columns, so VVSS sinks 16 currents
+    assert all(q[f"xr{zero}c{col}"] == 0 for col in range(16))
+
+
+def test_addresses_select_the_read_rows():
+    deck = read_window_bench.deck()
+    # the address sources must land on row 5 before the first edge and on
+    # row 10 before the second
+    levels = {}
+    for bit in range(4):
+        line = next(l for l in deck.splitlines() if l.startswith(f"vaddr{bit}"))
+        points = re.findall(r"([\d.]+)n (\{vdd\}|0)", line)
+        def at(time_ns):
+            value = 0
+            for time, level in points:
+                if float(time) <= time_ns:
+                    value = 1 if level == "{vdd}" else 0
+            return value
+        levels[bit] = (at(24.0), at(74.0))
+    first = sum(levels[bit][0] << bit for bit in range(4))
+    second = sum(levels[bit][1] << bit for bit in range(4))
+    assert (first, second) == (read_window_bench.READ_ZERO_ROW, read_window_bench.READ_ONE_ROW)
