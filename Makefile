@@ -47,6 +47,7 @@ netlists:
 	$(PYTHON) scripts/array_netlist.py spice/array16x16.spice
 	$(PYTHON) scripts/wires_netlist.py spice/wires.spice
 	$(PYTHON) scripts/write_bench.py benches/write.sp
+	$(PYTHON) scripts/write_bench.py --window benches/write_window.sp
 
 test:
 	$(PYTHON) -m pytest -q tests
