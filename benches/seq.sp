@@ -63,7 +63,7 @@ Cpre_b pre_b 0 50f
 Cwpd   wpd   0 50f
 
 .tran 20p 200n
-.save v(clk) v(rst_n) v(wlen) v(vlow) v(wena) v(wenb) v(wpd) v(pre_b) v(sae) v(xseq.tap_10)
+.save v(clk) v(rst_n) v(wlen) v(vlow) v(wena) v(wenb) v(wpd) v(pre_b) v(sae) v(xseq.tap_11)
 
 * clock edges
 .meas tran t_clock_write WHEN v(clk)={vdd/2} RISE=2
@@ -73,6 +73,7 @@ Cwpd   wpd   0 50f
 .meas tran t_preb_rise WHEN v(pre_b)={vdd/2} RISE=1 TD=70n
 .meas tran t_wpd_rise  WHEN v(wpd)={vdd/2}   RISE=1 TD=70n
 .meas tran t_wlen_rise WHEN v(wlen)={vdd/2}  RISE=1 TD=70n
+.meas tran t_vlow_rise WHEN v(vlow)={vdd/2}  RISE=1 TD=70n
 .meas tran t_wena_rise WHEN v(wena)={vdd/2}  RISE=1 TD=70n
 .meas tran t_wena_fall WHEN v(wena)={vdd/2}  FALL=1 TD=70n
 .meas tran t_vlow_fall WHEN v(vlow)={vdd/2}  FALL=1 TD=70n
@@ -80,11 +81,12 @@ Cwpd   wpd   0 50f
 .meas tran t_wenb_fall WHEN v(wenb)={vdd/2}  FALL=1 TD=70n
 .meas tran t_wlen_fall WHEN v(wlen)={vdd/2}  FALL=1 TD=70n
 .meas tran t_preb_fall WHEN v(pre_b)={vdd/2} FALL=1 TD=70n
-.meas tran t_rest      WHEN v(xseq.tap_10)={vdd/2} FALL=1 TD=70n
+.meas tran t_rest      WHEN v(xseq.tap_11)={vdd/2} FALL=1 TD=70n
 
 .meas tran preb_rise param='(t_preb_rise - t_clock_write)*1e9'
 .meas tran wpd_rise  param='(t_wpd_rise  - t_clock_write)*1e9'
 .meas tran wlen_rise param='(t_wlen_rise - t_clock_write)*1e9'
+.meas tran vlow_rise param='(t_vlow_rise - t_clock_write)*1e9'
 .meas tran wena_rise param='(t_wena_rise - t_clock_write)*1e9'
 .meas tran wena_fall param='(t_wena_fall - t_clock_write)*1e9'
 .meas tran vlow_fall param='(t_vlow_fall - t_clock_write)*1e9'
@@ -109,6 +111,7 @@ Cwpd   wpd   0 50f
 * orderings
 .meas tran margin_preb_wlen param='min(wlen_rise - preb_rise, wlen_rise_read - preb_rise_read)'
 .meas tran margin_wpd_wena  param='wena_rise - wpd_rise'
+.meas tran margin_vlow_wena param='wena_rise - vlow_rise'
 .meas tran margin_vlow_wenb param='wenb_rise - vlow_fall'
 .meas tran margin_wen_wlen  param='wlen_fall - max(wena_fall, wenb_fall)'
 .meas tran margin_wlen_preb param='min(preb_fall - wlen_fall, preb_fall_read - wlen_fall_read)'

@@ -21,7 +21,7 @@ module ottram_seq (
   output logic       SAE
 );
 
-  localparam int TAPS = 10;
+  localparam int TAPS = 11;
 
   // address and data registers
   // SEL is decoded ahead of its flops, so it switches glitch-free at the edge.
@@ -104,8 +104,8 @@ module ottram_seq (
   logic close_wlen;
   logic close_precharge;
 
-  assign close_wlen      = tap[9]  | (tap[6] & ~write);
-  assign close_precharge = tap[10] | (tap[7] & ~write);
+  assign close_wlen      = tap[10] | (tap[6] & ~write);
+  assign close_precharge = tap[11] | (tap[7] & ~write);
 
   // access windows
   // Each window is one kit gate, opened by a tap on a true input and closed
@@ -120,10 +120,14 @@ module ottram_seq (
     .X   (WLEN)
   );
 
+  // Each write phase is three taps wide: with two, a cell under mismatch
+  // was still short of 90% when its line fell. VLOW opens on tap 0, so
+  // that every VVSS is low a tap before WENA opens on tap 1; start and
+  // write rise together while every other tap is low, so it rises once.
   (* keep *)
   sky130_fd_sc_hd__and3b_1 vlow_gate (
     .A_N (tap[5]),
-    .B   (tap[1]),
+    .B   (tap[0]),
     .C   (write),
     .X   (VLOW)
   );
@@ -131,14 +135,14 @@ module ottram_seq (
   (* keep *)
   sky130_fd_sc_hd__and3b_1 wena_gate (
     .A_N (tap[4]),
-    .B   (tap[2]),
+    .B   (tap[1]),
     .C   (write),
     .X   (WENA)
   );
 
   (* keep *)
   sky130_fd_sc_hd__and3b_1 wenb_gate (
-    .A_N (tap[8]),
+    .A_N (tap[9]),
     .B   (tap[6]),
     .C   (write),
     .X   (WENB)
@@ -167,7 +171,7 @@ module ottram_seq (
 
   (* keep *)
   sky130_fd_sc_hd__and2b_1 pull_down_gate (
-    .A_N (tap[10]),
+    .A_N (tap[11]),
     .B   (write),
     .X   (pull_down)
   );
