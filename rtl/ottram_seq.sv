@@ -120,10 +120,11 @@ module ottram_seq (
     .X   (WLEN)
   );
 
-  // Each write phase is three taps wide: with two, a cell under mismatch
-  // was still short of 90% when its line fell. VLOW opens on tap 0, so
-  // that every VVSS is low a tap before WENA opens on tap 1; start and
-  // write rise together while every other tap is low, so it rises once.
+  // Each write phase is three taps wide: with two, the written node was
+  // still short of 90% when its line fell at tt, ff, sf and fs, even
+  // without mismatch. VLOW opens on tap 0, so that every VVSS is low a tap
+  // before WENA opens on tap 1; start and write rise together while every
+  // other tap is low, so VLOW rises once.
   (* keep *)
   sky130_fd_sc_hd__and3b_1 vlow_gate (
     .A_N (tap[5]),

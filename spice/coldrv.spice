@@ -32,7 +32,10 @@ XM6   LINE_B  DATA    VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244
 * supply rather than the floating node starts to charge X. 2/0.25 gives a
 * 10 to 90% rise of 0.65 ns at tt and 1.15 ns at ss into 16 cells and 15 fF
 * of wire, under the 1.5 ns that keeps the write within 4 ns at ss. L = 0.25
-* also makes the idle driver leak nothing.
+* also makes the idle driver leak nothing. A 3/0.18 pull-up was tried: it
+* widened the nominal write margins by 0.1 to 0.6 ns but raised the worst
+* half-select drop from 5.0 to 6.3% of VDD at ss and from 6.4 to 6.8% at
+* fs (design notes 1.4).
 * 2.52 NMOS drops the line 0.3 ns after WENA at tt, a phase ahead of WL.
 XM7   LINE    LINE_B  VSS     VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62  ps=5.62
 XM8   LINE    LINE_B  VDD     VDD sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
