@@ -24,7 +24,8 @@ shared node X, which idles near 0 V in a Q = 1 cell. X charges until M8 is in
 subthreshold, near 0.9 V, so Q loses C_X/C_Q of that swing; the first cut had
 C_Q/C_X of about 7. A slower WLA edge made it worse, not better: M1 is off
 before M8 conducts strongly, and the charge keeps flowing in subthreshold for
-as long as WLA stays high.
+as long as WLA stays high. With the present cell and self-timed windows the
+edge acts the other way at ss and fs (1.4).
 
 *Fix.* The pull-down NMOS of each inverter (its gate is the other stored node)
 is lengthened to L = 1.0 um, which puts about 7 fF of gate on Q and QB and
@@ -54,6 +55,42 @@ power gate and the pull-up in series; a long pull-up starves it.
 
 *Fix.* Only the pull-down NMOS is long. The write time is 2.1 ns at ss with
 ideal line ramps.
+
+1.4 Line driver pull-up and the half-select drop
+-----------------------------------------------
+*Found.* Note 1.1 found that a slower WLA edge made the column half-select
+drop larger, while coldrv keeps its line pull-up weak (2/0.25) so that the
+power gate still conducts as the access device turns on. Both were run
+again with the present cell and the three-tap write phases of 3.3: the
+half_select bench at every corner, and the write_window bench without
+mismatch, once with 2/0.25 and once with a pull-up of twice the drive at
+L = 0.18 um (3/0.18), schematic.
+
+The table gives the largest half-select excursion, in % of VDD.
+
+=========  =======  =======  =======  =======  =======
+pull-up    tt       ss       ff       sf       fs
+=========  =======  =======  =======  =======  =======
+2/0.25     5.32     4.96     4.66     5.44     6.41
+3/0.18     5.30     6.28     4.52     4.70     6.83
+=========  =======  =======  =======  =======  =======
+
+The worst cell is a stored 1 on a written column in another row (the case
+of 1.1) at every corner with either pull-up. The faster edge widened the write margins without
+mismatch by 0.20 and 0.30 ns at tt, 0.39 and 0.62 at ss, 0.11 and 0.18 at
+ff, 0.42 and 0.64 at sf and 0.22 and 0.36 ns at fs (write 0 and write 1).
+
+*Cause.* Where the PMOS is slow against the NMOS (ss, fs), the slow edge
+keeps M1 conducting while M8 turns on, so the supply rather than the
+floating Q charges X, as the coldrv comment has it. At sf the power gate is
+weak and feeds little during the edge, and the slower edge only lengthens
+the charge sharing, as in 1.1. This reading follows from the corner figures;
+no run separated the two currents.
+
+*Fix.* The weak pull-up stays. The worst corner, fs, is 0.42% of VDD lower
+with it, and ss 1.32% lower. The write margins pass with it at every
+corner over 30 samples (3.3), so the faster edge buys nothing that a row
+needs.
 
 2. Measurements
 ===============
@@ -112,6 +149,79 @@ starts the precharge at tap 7. The first macro read at tt then gave 0 bit
 errors of 16 with a clock-to-DOUT time of 2.99 ns. The sequencer bench (kit
 transistor cells, 50 fF loads) gives an SAE-fall to WL-fall margin of 0.79 ns
 at tt, 1.70 ns at ss and 0.50 ns at ff.
+
+3.3 Write windows narrower than the write
+-----------------------------------------
+*Failed.* The write_window bench writes one cell 0 and then 1 through the
+sequencer's own windows and prints the margin from the rising stored node
+at 90% of VDD to the 50% fall of its write line. With WENA on taps 2 to 4
+and WENB on taps 6 to 8, the margins without mismatch were -0.20 and
+-0.06 ns at tt, -0.16 and -0.07 at ff, -0.22 and 0.10 at sf, -0.11 and
+0.00 at fs, and 0.22 and 0.45 ns at ss (write 0 and write 1, schematic).
+
+*Cause.* Two taps are 1.45 ns at the WENA pin at tt, but the slow rise of
+the line driver (1.4) leaves WLA only 1.13 ns above 50%, against a write of
+1.33 ns. The taps also slow down less from ff to ss than the write does
+where the PMOS is weak: at sf the cell needs 2.6 ns, because the rising
+node is charged through the power gate and the pull-up.
+
+*Fix.* Each write phase is three taps wide and the chain has eleven taps.
+VLOW opens on tap 0 (start) and closes on tap 5, WENA runs from tap 1 to
+tap 4, WENB from tap 6 to tap 9, WLEN closes on tap 10, and the precharge
+returns and the chain clears on tap 11. Every ordering keeps a whole tap,
+and the read keeps its own taps. The table gives the worst margins of 30
+samples at each corner, in ns, with their samples (write_window,
+schematic). Every one of the 150 samples holds its data after both writes.
+
+=======  ===============  ===============
+corner   write 0          write 1
+=======  ===============  ===============
+tt       0.42 (sample 2)  0.56 (sample 4)
+ss       1.52 (22)        1.77 (21)
+ff       0.25 (22)        0.33 (2)
+sf       0.92 (22)        1.22 (21)
+fs       0.61 (22)        0.76 (2)
+=======  ===============  ===============
+
+At ff the margins are smallest, because a tap there is 0.45 ns against a
+write of 0.9 ns. The worst samples were run again from copies of their
+decks with 20 ps steps in place of 50 ps: sample 22 at ff gives 0.22 ns
+for write 0 (0.25 with 50 ps) and 0.42 ns for write 1, and sample 22 at ss
+gives 1.45 ns for write 0 (1.52) and 2.42 ns for write 1 (2.09). The
+waveforms of the ss sample show Q at ground 1.1 ns after WLA crosses 50%,
+QB climbing through the pull-up to 90% at 2.56 ns, and WLA falling
+1.45 ns later; the cell then holds with BL back at VDD.
+
+The change costs supply current. The power bench at tt now gives 55.3 uA,
+against 53.2 uA before (``signoff sim``, schematic); the shares of the
+extra tap and of the longer write windows were not split apart.
+
+The sequencer bench (kit cells, 50 fF loads) moves the write edges as
+follows, in ns from the clock edge at tt, ss and ff. VLOW used to open with
+WLEN on tap 1.
+
+==============  ==================  ==================
+edge            before              after
+==============  ==================  ==================
+VLOW rise       with WLEN           0.70, 1.50, 0.46
+WENA rise       2.21, 4.86, 1.40    1.47, 3.21, 0.94
+WENA fall       3.67, 8.09, 2.31    3.66, 8.06, 2.30
+VLOW fall       4.45, 9.84, 2.80    4.44, 9.81, 2.79
+WENB rise       5.30, 11.74, 3.34   5.29, 11.71, 3.33
+WENB fall       6.80, 15.05, 4.27   7.52, 16.66, 4.73
+WLEN fall       7.65, 16.92, 4.81   8.37, 18.53, 5.26
+PRE_B fall      8.66, 19.13, 5.45   9.38, 20.73, 5.91
+==============  ==================  ==================
+
+WLEN rises at 1.47, 3.21 and 0.94 ns as before, and the read edges do not
+move. The ordering margins are unchanged to within 0.03 ns, except for
+WPD rise to WENA rise, which falls from 1.41 to 0.67 ns at tt, from 3.16
+to 1.51 at ss and from 0.87 to 0.40 at ff. In the worst ss sample of the
+write_window bench BL is below 10% 2.1 ns before WLA reaches 10%; that
+soft ordering was not measured at ff. The chain's last tap now falls 28.5 ns
+before the next edge at ss, where it was 30.2 ns. At ss and 1.2 V, where a
+tap is about 4.3 ns, the eleven taps take about 47 ns of the 50 ns period;
+the 1.2 V pattern has not been run with them.
 
 4. Benches
 ==========

@@ -34,12 +34,15 @@ covers it.
        0 V. Q drops by C_X/C_Q of X's swing.
      - serious
      - Pull-down NMOS at L = 1.0 um puts about 7 fF of gate on each stored
-       node, C_Q/C_X about 13 (design notes 1.1). A slower WLA edge was
-       tried and made the drop larger, so the driver's edge is not a lever.
+       node, C_Q/C_X about 13 (design notes 1.1). The line driver keeps
+       its weak pull-up: with the present cell a faster one raised the
+       drop at ss and fs (design notes 1.4).
      - half_select bench, every corner, from a DC hold state and after
        accesses, WLA and WLB columns, stored 0 and 1, and the row-half-
        selected cells of each written row. Met: worst 6.0% of VDD at fs
-       (4.9 tt, 5.9 ss, 4.4 ff, 4.4 sf), schematic.
+       (4.9 tt, 5.9 ss, 4.4 ff, 4.4 sf), schematic. With the three-tap
+       write phases (``signoff sim``, not a whole sign-off run): 6.4% at
+       fs (5.3 tt, 5.0 ss, 4.7 ff, 5.4 sf).
    * - F2
      - Same column, other row, stored Q = 0, VVSS high: VVSS - M10 - X - M8 -
        Q drives Q up against the pull-down.
@@ -81,6 +84,21 @@ covers it.
        Met: 73 mV, read access 6.3 ns. The power bench at tt gives
        53.2 uA, over the 50 uA limit and on the open list (design notes,
        section 5.1). CPU times of every bench are in the README.
+   * - F6
+     - The write bench drives 10 ns WLA and WLB pulses, while the
+       sequencer opens each write phase for two taps; at ss the nominal
+       cell reached 90% only 0.05 ns before WLA fell, and mismatch spreads
+       the write time.
+     - serious
+     - A bench through the sequencer's own windows found the margin below
+       zero without mismatch at tt, ff, sf and fs. Each write phase is now
+       three taps wide, with eleven taps in the chain (design notes 3.3).
+     - write_window bench, 30 samples at every corner, rows of the
+       project's own: margin of each write at zero or more, and the cell
+       still holding after its cycle and the read after it. Met
+       (``signoff sim``): worst margins 0.25 ns for write 0 and 0.33 ns
+       for write 1, both at ff; 0.42 and 0.56 at tt, 1.52 and 1.77 at
+       ss; every sample holds. Schematic.
 
 2. Cases of the second review
 =============================
@@ -117,7 +135,8 @@ covers it.
        whatever the clock's high time; the clock's falling edge times
        nothing.
      - half_select bench: the last write holds the clock high for 15 us,
-       at every corner. Met, worst 6.0% of VDD (fs), 4.4% at ff.
+       at every corner. Met, worst 6.0% of VDD (fs), 4.4% at ff; 6.4%
+       (fs) with the three-tap write phases.
    * - 3
      - The checkerboard and a one-polarity row pattern pass with two row
        addresses aliased or data bits swapped, because aliased rows expect

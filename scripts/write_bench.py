@@ -226,9 +226,10 @@ xrowdec a0 a1 a2 a3 wlen vlow""")
 
     lines.append(f"""
 * simulator
-* Steps of at most 50 ps, as in write.sp. At tt they read each window
-* about 0.04 ns wider than 20 ps steps do, in a third of the time; a
-* margin that close to zero is rerun with the finer step.
+* Steps of at most 50 ps, as in write.sp, run in a third of the time of
+* 20 ps steps. Against 20 ps steps they read the write 0 margin 0.03 to
+* 0.07 ns high (worst samples at ff and ss) and the write 1 margin up to
+* 0.33 ns low, so a margin within 0.1 ns of zero is rerun finer.
 .option klu bypass=0
 .tran 0.05n {END}n
 .save v(wla0) v(wlb0) v(xcell.q) v(xcell.qb)

@@ -20,8 +20,8 @@ figure below is extracted.
  CLK RST_N ADDR[3:0] WSEL[1:0] WE DIN[3:0]
    |    |      |         |      |     |
  +-v----v------v---------v------v-----v--------------+
- | ottram_seq: input flops, start/write flops, ten   |  rtl/ottram_seq.sv
- | clkdlybuf4s50 taps, one kit gate per window       |
+ | ottram_seq: input flops, start/write flops,       |  rtl/ottram_seq.sv
+ | eleven clkdlybuf4s50 taps, one kit gate a window  |
  +--+------+------+-------+------+------+----+----+--+
    A[3:0] WLEN  VLOW  SEL[3:0] D[3:0] WENA/WENB WPD PRE_B SAE
     |      |      |      |      |      |      |    |    |
@@ -100,6 +100,24 @@ to WL rise), 0.30 ns (other rows' VVSS back above 90% to WLB rise), 0.55 ns (WLB
 WL fall), 0.23 ns (WL fall to precharge on) and 0.81 ns (SAE close to WL
 fall).
 
+The table above predates the three-tap write phases (design notes 3.3),
+which changed the sequencer after that run. Since then the benches below
+were run with `signoff sim`, not yet in a whole sign-off run; the others
+(checkerboard, pattern with its ordering rows, read, hold) have not been
+run again. The
+write_window bench writes one cell 0 and then 1 through the sequencer's own
+windows; its rows of the project's own hold the margin from the rising
+stored node at 90% of VDD to the fall of its write line at zero or more,
+and the cell's data after its cycle and the read after it.
+
+| Row | Limit | Result, worst of 30 samples | Bench, corners | Status |
+|---|---|---|---|---|
+| Write 0 inside the WLA window | at least 0 ns | 0.25 ns (ff, sample 22); tt 0.42, ss 1.52, sf 0.92, fs 0.61 | write_window, all five | met |
+| Write 1 inside the WLB window | at least 0 ns | 0.33 ns (ff, sample 2); tt 0.56, ss 1.77, sf 1.22, fs 0.76 | write_window, all five | met |
+| Cell holds after write 0, after write 1 | 1 | 1 in every sample, 8 checks a sample | write_window, all five | met |
+| Half-select excursion | at most 10% of VDD | 6.4% worst (fs); 5.3 tt, 5.0 ss, 4.7 ff, 5.4 sf | half_select, all five | met |
+| Supply current, writes and reads at 20 MHz | at most 50 uA | 55.3 uA (53.2 before) | power, tt | missed, on the open list |
+
 The power split (a trial deck with one supply for each block, tt, run
 before the benches' step cap) is
 sequencer 12.7 uA, row decoder 18.5, column driver 6.2, column I/O 13.5,
@@ -119,6 +137,7 @@ time.
 | hold | ff | 1.2 min |
 | power | tt | 4.8 min |
 | write | ss, 30 samples | 18 s a sample |
+| write_window | five corners, 30 samples each (`signoff sim`) | 1.6 to 2.7 min a sample |
 | rsnm, drv | five corners (rsnm 30 samples each) | a few seconds |
 
 The whole sign-off, six runs at a time on the 8 cores, takes about
