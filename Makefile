@@ -67,6 +67,7 @@ netlists:
 	$(PYTHON) scripts/write_bench.py benches/write.sp
 	$(PYTHON) scripts/array_hold_bench.py benches/array_hold.sp
 	$(PYTHON) scripts/read_window_bench.py benches/read_window.sp
+	$(PYTHON) scripts/write_bench.py --window benches/write_window.sp
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,20 +1,33 @@
 # ----------------------------------------------------------------------------
-# write_bench.py  writes the single-cell write-time bench
+# write_bench.py  writes the single-cell write benches
 # ----------------------------------------------------------------------------
-"""Writes benches/write.sp: one cell with the 30 cells of its row and column
-as loads, so its lines carry what they carry in the array. The deck's wire
-loads {c_bl}, {c_wl}, {c_vvss}, {c_wla} and {c_wlb} are set by
-benches/extracted_loads.py from the extracted array."""
+"""Writes benches/write.sp, the write time with ideal windows, and with
+--window benches/write_window.sp, the same cell written through the
+sequencer's own windows. Both hold one cell with the 30 cells of its row and
+column as loads, so its lines carry what they carry in the array. The wire
+loads {c_bl}, {c_wl}, {c_vvss}, {c_wla} and {c_wlb} of both decks are set by
+benches/extracted_loads.py from the extracted array, which runs them."""
 
-import sys
+import argparse
 
-lines = ["""* ----------------------------------------------------------------------------
+SIZE = 16
+
+# write_window.sp clock edges, ns
+# Reset ends before the first edge; each write is followed by a read of the
+# same word, so the cell holds its data through one whole access.
+PERIOD = 50
+EDGES = [25, 75, 125, 175]
+END = EDGES[-1] + PERIOD
+WRITE0, READ0, WRITE1, READ1 = EDGES
+
+
+WRITE_HEADER = """* ----------------------------------------------------------------------------
 * write.sp  write time of one cell with its column and row loads
 * ----------------------------------------------------------------------------
 * The cell under test sits at row 0, column 0, among the 15 other cells of
 * its column and the 15 of its row, driven by the real coldrv, rowdec and
-* colio; the other lines carry their wire load alone. It stores 1,
-* is written 0 by WLA, then 1 by WLB. Each time runs from 50% of the write
+* colio; the other lines carry their wire load alone. It stores 1, is
+* written 0 by WLA, then 1 by WLB. Each time runs from 50% of the write
 * line to 90% of VDD on the node that rises. The wire loads of the lines are
 * set from the extracted array by benches/extracted_loads.py, which runs
 * this deck.
@@ -43,38 +56,9 @@ xbwpd  stim_wpd  0 0 vbench vbench wpd   sky130_fd_sc_hd__buf_4
 xbpreb stim_preb 0 0 vbench vbench pre_b sky130_fd_sc_hd__buf_4
 
 * drivers, row 0 and word 0 selected
-xrowdec 0 0 0 0 wlen vlow"""]
-lines.append("+ wl0 " + " ".join(f"wlx{r}" for r in range(1,16)))
-lines.append("+ vvss0 " + " ".join(f"vvssx{r}" for r in range(1,16)) + " vdd 0 rowdec")
-lines.append("xcoldrv vdd 0 0 0 d0 0 0 0 wena wenb")
-lines.append("+ wla0 " + " ".join(f"wlax{c}" for c in range(1,16)))
-lines.append("+ wlb0 " + " ".join(f"wlbx{c}" for c in range(1,16)) + " vdd 0 coldrv")
-lines.append("xcolio bl0 pre_b wpd vdd 0 colio")
-for c in range(1,16):
-    lines.append(f"xcoliox{c} blx{c} pre_b wpd vdd 0 colio")
-lines.append("\n* cell under test, its column and its row")
-lines.append("xcell bl0 wl0 wla0 wlb0 vvss0 vdd 0 sedf10t")
-for r in range(1,16):
-    lines.append(f"xcolumn{r} bl0 wlx{r} wla0 wlb0 vvssx{r} vdd 0 sedf10t")
-for c in range(1,16):
-    lines.append(f"xrow{c} blx{c} wl0 wlax{c} wlbx{c} vvss0 vdd 0 sedf10t")
-lines.append("""
-* extracted wire loads
-cbl0   bl0   0 {c_bl}
-cwl0   wl0   0 {c_wl}
-cvvss0 vvss0 0 {c_vvss}
-cwla0  wla0  0 {c_wla}
-cwlb0  wlb0  0 {c_wlb}""")
-for r in range(1,16):
-    lines.append(f"cwlx{r} wlx{r} 0 {{c_wl}}\ncvvssx{r} vvssx{r} 0 {{c_vvss}}")
-for c in range(1,16):
-    lines.append(f"cwlax{c} wlax{c} 0 {{c_wla}}\ncwlbx{c} wlbx{c} 0 {{c_wlb}}\ncblx{c} blx{c} 0 {{c_bl}}")
-lines.append("""
-* initial states, alternating along the column and the row
-.ic v(xcell.q)={vdd} v(xcell.qb)=0""")
-lines.append(".ic " + " ".join(f"v(xcolumn{r}.q)={'{vdd}' if r%2 else 0} v(xcolumn{r}.qb)={0 if r%2 else '{vdd}'}" for r in range(1,16)))
-lines.append(".ic " + " ".join(f"v(xrow{c}.q)={'{vdd}' if c%2 else 0} v(xrow{c}.qb)={0 if c%2 else '{vdd}'}" for c in range(1,16)))
-lines.append("""
+xrowdec 0 0 0 0 wlen vlow"""
+
+WRITE_MEASURES = """
 * KLU and a 50 ps step run six times faster than a 10 ps step, and move
 * the write times by under 0.2%. Device bypass stays off, as in the macro.
 .option klu bypass=0
@@ -83,5 +67,224 @@ lines.append("""
 .meas tran write1 trig v(wlb0) val={0.5*vdd} rise=1 targ v(xcell.q)  val={0.9*vdd} rise=1
 .meas tran t_write0_ns param='1e9*write0'
 .meas tran t_write1_ns param='1e9*write1'
-.end""")
-open(sys.argv[1] if len(sys.argv) > 1 else "benches/write.sp", "w").write("\n".join(lines)+"\n")
+.end"""
+
+WINDOW_HEADER = f"""Ottram write of one cell through the sequencer's own windows
+* ----------------------------------------------------------------------------
+* write_window.sp  one cell written through the sequencer's windows
+* ----------------------------------------------------------------------------
+* The cell and its 30 neighbours sit as in write.sp, but the synthesised
+* sequencer drives rowdec, coldrv, the 16 colio and the four sense blocks,
+* so every write line is as wide as the taps make it at this corner.
+* Word 0 of row 0 is written 0000 at {WRITE0} ns, read, written 1111 at
+* {WRITE1} ns and read again, at 20 MHz. A margin is the time from the rising
+* stored node at 90% of VDD to the 50% fall of its write line; below zero
+* the cell is still being written when the window closes.
+* Generated by scripts/write_bench.py; edit that script, not this file.
+
+* wire loads
+* One a line kind, set from the extracted array by benches/extracted_loads.py,
+* which runs this deck."""
+
+CHECK_NOTE = """
+* held state
+* Q and QB are watched over the last 20 ns of the write cycle and of the
+* read after it, long after the precharge has restored BL, so a written 0
+* that the precharge pushes back through M9 and M8 shows here."""
+
+
+def pwl(changes, start="0"):
+    """PWL text from (time in ns, level) pairs, with 0.1 ns edges."""
+    points = [f"0 {start}"]
+    level = start
+    for time, new in changes:
+        points.append(f"{time}n {level} {time + 0.1:g}n {new}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def cells(lines):
+    lines.append("\n* cell under test, its column and its row")
+    lines.append("xcell bl0 wl0 wla0 wlb0 vvss0 vdd 0 sedf10t")
+    for r in range(1, SIZE):
+        lines.append(f"xcolumn{r} bl0 wlx{r} wla0 wlb0 vvssx{r} vdd 0 sedf10t")
+    for c in range(1, SIZE):
+        lines.append(f"xrow{c} blx{c} wl0 wlax{c} wlbx{c} vvss0 vdd 0 sedf10t")
+
+
+def loads(lines, value):
+    """Wire capacitors; value maps a line kind to its capacitance text."""
+    lines.append(f"""cbl0   bl0   0 {value('bl')}
+cwl0   wl0   0 {value('wl')}
+cvvss0 vvss0 0 {value('vvss')}
+cwla0  wla0  0 {value('wla')}
+cwlb0  wlb0  0 {value('wlb')}""")
+    for r in range(1, SIZE):
+        lines.append(f"cwlx{r} wlx{r} 0 {value('wl')}\ncvvssx{r} vvssx{r} 0 {value('vvss')}")
+    for c in range(1, SIZE):
+        lines.append(f"cwlax{c} wlax{c} 0 {value('wla')}\ncwlbx{c} wlbx{c} 0 {value('wlb')}"
+                     f"\ncblx{c} blx{c} 0 {value('bl')}")
+
+
+def states(lines):
+    lines.append("""
+* initial states, alternating along the column and the row
+.ic v(xcell.q)={vdd} v(xcell.qb)=0""")
+    lines.append(".ic " + " ".join(f"v(xcolumn{r}.q)={'{vdd}' if r % 2 else 0} "
+                                   f"v(xcolumn{r}.qb)={0 if r % 2 else '{vdd}'}"
+                                   for r in range(1, SIZE)))
+    lines.append(".ic " + " ".join(f"v(xrow{c}.q)={'{vdd}' if c % 2 else 0} "
+                                   f"v(xrow{c}.qb)={0 if c % 2 else '{vdd}'}"
+                                   for c in range(1, SIZE)))
+
+
+def names(first, prefix):
+    """The line of row or column 0, then those of the 15 others."""
+    return f"{first} " + " ".join(f"{prefix}{i}" for i in range(1, SIZE))
+
+
+def write_deck():
+    lines = [WRITE_HEADER]
+    lines.append("+ " + names("wl0", "wlx"))
+    lines.append("+ " + names("vvss0", "vvssx") + " vdd 0 rowdec")
+    lines.append("xcoldrv vdd 0 0 0 d0 0 0 0 wena wenb")
+    lines.append("+ " + names("wla0", "wlax"))
+    lines.append("+ " + names("wlb0", "wlbx") + " vdd 0 coldrv")
+    lines.append("xcolio bl0 pre_b wpd vdd 0 colio")
+    for c in range(1, SIZE):
+        lines.append(f"xcoliox{c} blx{c} pre_b wpd vdd 0 colio")
+    cells(lines)
+    lines.append("\n* extracted wire loads")
+    loads(lines, lambda kind: f"{{c_{kind}}}")
+    states(lines)
+    lines.append(WRITE_MEASURES)
+    return "\n".join(lines) + "\n"
+
+
+def window_deck():
+    lines = [WINDOW_HEADER]
+
+    clock = []
+    for edge in EDGES:
+        clock += [(edge, "{vdd}"), (edge + PERIOD // 2, "0")]
+    write_enable = [(READ0 - PERIOD // 2, "0"), (WRITE1 - PERIOD // 2, "{vdd}"),
+                    (READ1 - PERIOD // 2, "0")]
+    lines.append(f"""
+* supplies
+vdd    vdd    0 {{vdd}}
+vbench vbench 0 {{vdd}}
+
+* stimulus sources
+* Inputs change at the falling clock edge; ADDR and WSEL stay 0.
+vclk  stim_clk   0 {pwl(clock)}
+vrst  stim_rst_n 0 {pwl([(10, "{vdd}")])}
+vwe   stim_we    0 {pwl(write_enable, start="{vdd}")}
+vdin  stim_din   0 {pwl([(WRITE1 - PERIOD // 2, "{vdd}")])}
+vzero stim_zero  0 0
+
+* kit input buffers""")
+    inputs = [("clk", "stim_clk"), ("rst_n", "stim_rst_n")]
+    inputs += [(f"addr{i}", "stim_zero") for i in range(4)]
+    inputs += [(f"wsel{i}", "stim_zero") for i in range(2)]
+    inputs += [("we", "stim_we")]
+    inputs += [(f"din{i}", "stim_din") for i in range(4)]
+    for name, source in inputs:
+        lines.append(f"xb{name:<6} {source:<10} 0 0 vbench vbench {name:<6} sky130_fd_sc_hd__buf_2")
+
+    lines.append("""
+* sequencer
+xseq clk rst_n addr0 addr1 addr2 addr3 wsel0 wsel1 we din0 din1 din2 din3
++ a0 a1 a2 a3 sel0 sel1 sel2 sel3 d0 d1 d2 d3
++ wlen vlow wena wenb wpd pre_b sae vdd 0 ottram_seq
+
+* drivers
+xrowdec a0 a1 a2 a3 wlen vlow""")
+    lines.append("+ " + names("wl0", "wlx"))
+    lines.append("+ " + names("vvss0", "vvssx") + " vdd 0 rowdec")
+    lines.append("xcoldrv sel0 sel1 sel2 sel3 d0 d1 d2 d3 wena wenb")
+    lines.append("+ " + names("wla0", "wlax"))
+    lines.append("+ " + names("wlb0", "wlbx") + " vdd 0 coldrv")
+    lines.append("xcolio bl0 pre_b wpd vdd 0 colio")
+    for c in range(1, SIZE):
+        lines.append(f"xcoliox{c} blx{c} pre_b wpd vdd 0 colio")
+
+    lines.append("\n* sense, bit b on columns 4b to 4b+3, and its capture flops")
+    bitlines = ["bl0"] + [f"blx{c}" for c in range(1, SIZE)]
+    for bit in range(4):
+        group = " ".join(bitlines[4 * bit:4 * bit + 4])
+        lines.append(f"xsense{bit} {group} sel0 sel1 sel2 sel3 sae dout{bit} vdd 0 sense")
+    for bit in range(4):
+        lines.append(f"cdout{bit} dout{bit} 0 10f")
+    for bit in range(4):
+        lines.append(f"xcapture{bit} clk dout{bit} 0 0 vbench vbench capture{bit} "
+                     "sky130_fd_sc_hd__dfxtp_1")
+
+    cells(lines)
+    lines.append("\n* wire loads of the lines")
+    loads(lines, lambda kind: f"{{c_{kind}}}")
+    states(lines)
+
+    lines.append(f"""
+* simulator
+* Steps of at most 50 ps, as in write.sp, run in a third of the time of
+* 20 ps steps. Against 20 ps steps they read the write 0 margin 0.03 to
+* 0.07 ns high (worst samples at ff and ss) and the write 1 margin up to
+* 0.33 ns low, so a margin within 0.1 ns of zero is rerun finer.
+.option klu bypass=0
+.tran 0.05n {END}n
+.save v(wla0) v(wlb0) v(xcell.q) v(xcell.qb)
+
+* write 0
+.meas tran t_wla_rise when v(wla0)={{0.5*vdd}}     rise=1 from={WRITE0}n
+.meas tran t_qb_high  when v(xcell.qb)={{0.9*vdd}} rise=1 from={WRITE0}n
+.meas tran t_wla_fall when v(wla0)={{0.5*vdd}}     fall=1 from={WRITE0}n
+.meas tran margin0_ns    param='1e9*(t_wla_fall-t_qb_high)'
+.meas tran t_write0_ns   param='1e9*(t_qb_high-t_wla_rise)'
+.meas tran wla_width_ns  param='1e9*(t_wla_fall-t_wla_rise)'
+
+* write 1
+.meas tran t_wlb_rise when v(wlb0)={{0.5*vdd}}     rise=1 from={WRITE1}n
+.meas tran t_q_high   when v(xcell.q)={{0.9*vdd}}  rise=1 from={WRITE1}n
+.meas tran t_wlb_fall when v(wlb0)={{0.5*vdd}}     fall=1 from={WRITE1}n
+.meas tran margin1_ns    param='1e9*(t_wlb_fall-t_q_high)'
+.meas tran t_write1_ns   param='1e9*(t_q_high-t_wlb_rise)'
+.meas tran wlb_width_ns  param='1e9*(t_wlb_fall-t_wlb_rise)'""")
+
+    lines.append(CHECK_NOTE)
+    checks = {0: [], 1: []}
+    for data, write, read in ((0, WRITE0, READ0), (1, WRITE1, READ1)):
+        low, high = ("q", "qb") if data == 0 else ("qb", "q")
+        for phase, edge in (("write", write), ("read", read)):
+            start, stop = edge + PERIOD - 20 - 0.5, edge + PERIOD - 0.5
+            name = f"{phase}{data}"
+            lines.append(f".meas tran {low + '_' + name + '_max':<14} max v(xcell.{low + ')':<3} "
+                         f"from={start:g}n to={stop:g}n")
+            lines.append(f".meas tran {high + '_' + name + '_min':<14} min v(xcell.{high + ')':<3} "
+                         f"from={start:g}n to={stop:g}n")
+            checks[data].append(f"({low}_{name}_max < 0.1*vdd ? 1 : 0)")
+            checks[data].append(f"({high}_{name}_min > 0.9*vdd ? 1 : 0)")
+    for data in (0, 1):
+        count = len(checks[data])
+        lines.append(f".meas tran passed{data} param='{'+'.join(checks[data])}'")
+        lines.append(f".meas tran held{data} param='passed{data} == {count} ? 1 : 0'")
+    lines.append(f".meas tran checks param='{len(checks[0]) + len(checks[1])}'")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--window", action="store_true",
+                        help="write the bench through the sequencer's windows")
+    parser.add_argument("path", nargs="?")
+    args = parser.parse_args()
+    if args.window:
+        path, text = args.path or "benches/write_window.sp", window_deck()
+    else:
+        path, text = args.path or "benches/write.sp", write_deck()
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+if __name__ == "__main__":
+    main()
