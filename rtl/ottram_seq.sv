@@ -16,12 +16,12 @@ module ottram_seq (
   output logic       VLOW,
   output logic       WENA,
   output logic       WENB,
-  output logic       WPD,
-  output logic       PRE_B,
+  output logic [3:0] WPD,
+  output logic [3:0] PRE_B,
   output logic       SAE
 );
 
-  localparam int TAPS = 10;
+  localparam int TAPS = 11;
 
   // address and data registers
   // SEL is decoded ahead of its flops, so it switches glitch-free at the edge.
@@ -97,15 +97,16 @@ module ottram_seq (
     );
   end
 
-  // window closing taps
-  // A read closes WLEN and the precharge window earlier than a write. At
-  // every change of write both taps of a pair are equal, so the pair
-  // reads as the later tap and cannot glitch.
+  // window opening and closing taps
+  // A read opens WLEN a tap later than a write, after its bitlines are
+  // precharged, and closes it earlier. At every change of write both taps
+  // of a pair are equal, so the pair reads as the later tap and cannot
+  // glitch.
+  logic open_wlen;
   logic close_wlen;
-  logic close_precharge;
 
-  assign close_wlen      = tap[9]  | (tap[6] & ~write);
-  assign close_precharge = tap[10] | (tap[7] & ~write);
+  assign open_wlen  = tap[1] & (write | tap[2]);
+  assign close_wlen = tap[10] | (tap[7] & ~write);
 
   // access windows
   // Each window is one kit gate, opened by a tap on a true input and closed
@@ -115,15 +116,19 @@ module ottram_seq (
   (* keep *)
   sky130_fd_sc_hd__and3b_1 wlen_gate (
     .A_N (close_wlen),
-    .B   (tap[1]),
+    .B   (open_wlen),
     .C   (start),
     .X   (WLEN)
   );
 
+  // Each write phase is three taps wide: with two, a cell under mismatch
+  // was still short of 90% when its line fell. VLOW opens on tap 0, so
+  // that every VVSS is low a tap before WENA opens on tap 1; start and
+  // write rise together while every other tap is low, so it rises once.
   (* keep *)
   sky130_fd_sc_hd__and3b_1 vlow_gate (
     .A_N (tap[5]),
-    .B   (tap[1]),
+    .B   (tap[0]),
     .C   (write),
     .X   (VLOW)
   );
@@ -131,14 +136,14 @@ module ottram_seq (
   (* keep *)
   sky130_fd_sc_hd__and3b_1 wena_gate (
     .A_N (tap[4]),
-    .B   (tap[2]),
+    .B   (tap[1]),
     .C   (write),
     .X   (WENA)
   );
 
   (* keep *)
   sky130_fd_sc_hd__and3b_1 wenb_gate (
-    .A_N (tap[8]),
+    .A_N (tap[9]),
     .B   (tap[6]),
     .C   (write),
     .X   (WENB)
@@ -146,42 +151,56 @@ module ottram_seq (
 
   (* keep *)
   sky130_fd_sc_hd__and4bb_1 sae_gate (
-    .A_N (tap[5]),
+    .A_N (tap[6]),
     .B_N (write),
-    .C   (tap[1]),
+    .C   (tap[2]),
     .D   (start),
     .X   (SAE)
   );
 
-  // precharge and pull-down drivers
-  // Each drives 16 column gates and their wire, about 50 fF.
-  logic precharge_off;
-  logic pull_down;
+  // bitline precharge and pull-down, one pair a word
+  // Every bitline is held low between accesses and through a write. A read
+  // precharges only the four bitlines of its word, from start to tap 1,
+  // lets them float until tap 8, after WL has fallen, and pulls them low
+  // again, so no access charges the twelve bitlines that it does not read.
+  // The two gates of a word switch together at start, so the pull-down
+  // and the precharge of a column overlap for about a gate delay.
+  logic read;
 
-  (* keep *)
-  sky130_fd_sc_hd__and2b_1 precharge_gate (
-    .A_N (close_precharge),
-    .B   (start),
-    .X   (precharge_off)
-  );
+  assign read = start & ~write;
 
-  (* keep *)
-  sky130_fd_sc_hd__and2b_1 pull_down_gate (
-    .A_N (tap[10]),
-    .B   (write),
-    .X   (pull_down)
-  );
+  for (genvar w = 0; w < 4; w++) begin : word
+    logic precharge_off;
+    logic pull_down;
 
-  (* keep *)
-  sky130_fd_sc_hd__buf_4 precharge_driver (
-    .A (precharge_off),
-    .X (PRE_B)
-  );
+    (* keep *)
+    sky130_fd_sc_hd__nand3b_1 precharge_gate (
+      .A_N (tap[1]),
+      .B   (read),
+      .C   (SEL[w]),
+      .Y   (precharge_off)
+    );
 
-  (* keep *)
-  sky130_fd_sc_hd__buf_4 pull_down_driver (
-    .A (pull_down),
-    .X (WPD)
-  );
+    (* keep *)
+    sky130_fd_sc_hd__nand3b_1 pull_down_gate (
+      .A_N (tap[8]),
+      .B   (read),
+      .C   (SEL[w]),
+      .Y   (pull_down)
+    );
+
+    // Each driver reaches four column gates and their wire, about 15 fF.
+    (* keep *)
+    sky130_fd_sc_hd__buf_2 precharge_driver (
+      .A (precharge_off),
+      .X (PRE_B[w])
+    );
+
+    (* keep *)
+    sky130_fd_sc_hd__buf_2 pull_down_driver (
+      .A (pull_down),
+      .X (WPD[w])
+    );
+  end
 
 endmodule
