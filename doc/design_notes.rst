@@ -215,3 +215,35 @@ What remains is mostly charge that the scheme itself needs: 16 bitlines on
 every write and on every read of zeros, 16 VVSS lines on every write, and
 the kit cells of the sequencer. The row stays on the open list with its best
 figure.
+
+5.2 Bitline charge of the whole array on every access
+-----------------------------------------------------
+*Failed.* With the array drawn and extracted, the power bench at tt gave
+53.9 uA against the specification's 50 uA. A trial deck with one supply a
+block (extracted array, tt, 16 cycles) split it as sequencer 14.3 uA,
+row decoder 21.2, column driver 6.4, column I/O 9.1, sense 2.3 and array
+0.2. Within the decoder bench, 0.73 of the 1.13 pC of a write restores the
+VVSS of the fifteen rows that VLOW pulled low, and within the sequencer the
+delay chain takes 0.34 pC and the flops 0.30 pC of every access.
+
+*Cause.* Every bitline was precharged between accesses. A write pulled all
+16 low and the precharge restored them; a read of a row of zeros let all 16
+discharge through their cells, though only four are read. In the power
+bench, where every row but the written ones stores zeros, that is about 15
+bitlines of 20 fF each a cycle, 0.45 pC.
+
+*Fix.* A change of the column scheme, not of sizes. Every bitline is now
+held low between accesses and through a write, and a read precharges only
+the four bitlines of its word, from start to tap 1, then opens WL on tap 2
+(a write still opens it on tap 1). The pull-down and the precharge come as
+one pair of lines a word from the sequencer, and the precharge PMOS is
+1.0/0.18 so that it fills a bitline from low within the tap and leaks
+little with VDD across it. A row-half-selected cell sees a low bitline in
+a read as it already did in a write, and with WL low no cell sees its
+bitline at all. The power bench at tt (extracted array) then gave 45.6 uA
+with every bit read right, the read bench at ss 8.85 ns from the clock,
+1 tap and its gates later than before (6.57 ns), and the hold bench at ff
+0.030 nA/bit. Charge that remains a write: the VVSS swing of fifteen rows,
+the write lines and their decode, the sequencer; a read: four bitlines and
+the sequencer.
+
