@@ -98,15 +98,15 @@ module ottram_seq (
   end
 
   // window opening and closing taps
-  // A read opens WLEN a tap later than a write, after its bitlines are
-  // precharged, and closes it earlier. At every change of write both taps
+  // A read opens WLEN two taps later than a write, after its bitlines
+  // are precharged, and closes it earlier. At every change of write both taps
   // of a pair are equal, so the pair reads as the later tap and cannot
   // glitch.
   logic open_wlen;
   logic close_wlen;
 
-  assign open_wlen  = tap[1] & (write | tap[2]);
-  assign close_wlen = tap[10] | (tap[7] & ~write);
+  assign open_wlen  = tap[1] & (write | tap[3]);
+  assign close_wlen = tap[10] | (tap[8] & ~write);
 
   // access windows
   // Each window is one kit gate, opened by a tap on a true input and closed
@@ -151,18 +151,20 @@ module ottram_seq (
 
   (* keep *)
   sky130_fd_sc_hd__and4bb_1 sae_gate (
-    .A_N (tap[6]),
+    .A_N (tap[7]),
     .B_N (write),
-    .C   (tap[2]),
+    .C   (tap[3]),
     .D   (start),
     .X   (SAE)
   );
 
   // bitline precharge and pull-down, one pair a word
   // Every bitline is held low between accesses and through a write. A read
-  // precharges only the four bitlines of its word, from start to tap 1,
-  // lets them float until tap 8, after WL has fallen, and pulls them low
-  // again, so no access charges the twelve bitlines that it does not read.
+  // precharges only the four bitlines of its word, from start to tap 2,
+  // lets them float until tap 10, two taps after WL has fallen, and pulls
+  // them low again, so no access charges the twelve bitlines that it does
+  // not read. One tap of precharge was too short at tt: the word select
+  // arrives with start, and a bitline reached only half of VDD.
   // The two gates of a word switch together at start, so the pull-down
   // and the precharge of a column overlap for about a gate delay.
   logic read;
@@ -175,7 +177,7 @@ module ottram_seq (
 
     (* keep *)
     sky130_fd_sc_hd__nand3b_1 precharge_gate (
-      .A_N (tap[1]),
+      .A_N (tap[2]),
       .B   (read),
       .C   (SEL[w]),
       .Y   (precharge_off)
@@ -183,7 +185,7 @@ module ottram_seq (
 
     (* keep *)
     sky130_fd_sc_hd__nand3b_1 pull_down_gate (
-      .A_N (tap[8]),
+      .A_N (tap[10]),
       .B   (read),
       .C   (SEL[w]),
       .Y   (pull_down)
