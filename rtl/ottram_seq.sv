@@ -16,8 +16,8 @@ module ottram_seq (
   output logic       VLOW,
   output logic       WENA,
   output logic       WENB,
-  output logic       WPD,
-  output logic       PRE_B,
+  output logic [3:0] WPD,
+  output logic [3:0] PRE_B,
   output logic       SAE
 );
 
@@ -97,15 +97,16 @@ module ottram_seq (
     );
   end
 
-  // window closing taps
-  // A read closes WLEN and the precharge window earlier than a write. At
-  // every change of write both taps of a pair are equal, so the pair
-  // reads as the later tap and cannot glitch.
+  // window opening and closing taps
+  // A read opens WLEN two taps later than a write, after its bitlines
+  // are precharged, and closes it earlier. At every change of write both taps
+  // of a pair are equal, so the pair reads as the later tap and cannot
+  // glitch.
+  logic open_wlen;
   logic close_wlen;
-  logic close_precharge;
 
-  assign close_wlen      = tap[10] | (tap[6] & ~write);
-  assign close_precharge = tap[11] | (tap[7] & ~write);
+  assign open_wlen  = tap[1] & (write | tap[3]);
+  assign close_wlen = tap[10] | (tap[8] & ~write);
 
   // access windows
   // Each window is one kit gate, opened by a tap on a true input and closed
@@ -115,7 +116,7 @@ module ottram_seq (
   (* keep *)
   sky130_fd_sc_hd__and3b_1 wlen_gate (
     .A_N (close_wlen),
-    .B   (tap[1]),
+    .B   (open_wlen),
     .C   (start),
     .X   (WLEN)
   );
@@ -151,42 +152,58 @@ module ottram_seq (
 
   (* keep *)
   sky130_fd_sc_hd__and4bb_1 sae_gate (
-    .A_N (tap[5]),
+    .A_N (tap[7]),
     .B_N (write),
-    .C   (tap[1]),
+    .C   (tap[3]),
     .D   (start),
     .X   (SAE)
   );
 
-  // precharge and pull-down drivers
-  // Each drives 16 column gates and their wire, about 50 fF.
-  logic precharge_off;
-  logic pull_down;
+  // bitline precharge and pull-down, one pair a word
+  // Every bitline is held low between accesses and through a write. A read
+  // precharges only the four bitlines of its word, from start to tap 2,
+  // lets them float until tap 10, two taps after WL has fallen, and pulls
+  // them low again, so no access charges the twelve bitlines that it does
+  // not read. One tap of precharge was too short at tt: the word select
+  // arrives with start, and a bitline reached only half of VDD.
+  // The two gates of a word switch together at start, so the pull-down
+  // and the precharge of a column overlap for about a gate delay.
+  logic read;
 
-  (* keep *)
-  sky130_fd_sc_hd__and2b_1 precharge_gate (
-    .A_N (close_precharge),
-    .B   (start),
-    .X   (precharge_off)
-  );
+  assign read = start & ~write;
 
-  (* keep *)
-  sky130_fd_sc_hd__and2b_1 pull_down_gate (
-    .A_N (tap[11]),
-    .B   (write),
-    .X   (pull_down)
-  );
+  for (genvar w = 0; w < 4; w++) begin : word
+    logic precharge_off;
+    logic pull_down;
 
-  (* keep *)
-  sky130_fd_sc_hd__buf_4 precharge_driver (
-    .A (precharge_off),
-    .X (PRE_B)
-  );
+    (* keep *)
+    sky130_fd_sc_hd__nand3b_1 precharge_gate (
+      .A_N (tap[2]),
+      .B   (read),
+      .C   (SEL[w]),
+      .Y   (precharge_off)
+    );
 
-  (* keep *)
-  sky130_fd_sc_hd__buf_4 pull_down_driver (
-    .A (pull_down),
-    .X (WPD)
-  );
+    (* keep *)
+    sky130_fd_sc_hd__nand3b_1 pull_down_gate (
+      .A_N (tap[10]),
+      .B   (read),
+      .C   (SEL[w]),
+      .Y   (pull_down)
+    );
+
+    // Each driver reaches four column gates and their wire, about 15 fF.
+    (* keep *)
+    sky130_fd_sc_hd__buf_2 precharge_driver (
+      .A (precharge_off),
+      .X (PRE_B[w])
+    );
+
+    (* keep *)
+    sky130_fd_sc_hd__buf_2 pull_down_driver (
+      .A (pull_down),
+      .X (WPD[w])
+    );
+  end
 
 endmodule
