@@ -21,7 +21,7 @@ module ottram_seq (
   output logic       SAE
 );
 
-  localparam int TAPS = 11;
+  localparam int TAPS = 10;
 
   // address and data registers
   // SEL is decoded ahead of its flops, so it switches glitch-free at the edge.
