@@ -9,7 +9,9 @@ Each is the heaviest line of its kind in the array16x16 subcircuit of
 $SIGNOFF_NETLIST, summed over every wiring capacitor on it (coupling
 capacitors counted as if to ground), plus the run to the undrawn periphery
 of spice/wires.spice. Device junctions and gates are not in the sum: the
-deck draws the cells and drivers on each line as transistors.
+deck draws the cells and drivers on each line as transistors. A run with
+--at load_scale=K (SIGNOFF_LOAD_SCALE) scales every load by K, for the
+crossings of passives against transistors.
 
 The deck runs in $SIGNOFF_DIR after $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 with the start-up file that signoff names in $SPICE_USERINIT_DIR (one
@@ -90,7 +92,7 @@ def wiring(lines):
     return total
 
 
-def line_loads(text):
+def line_loads(text, scale=1.0):
     """Heaviest line of each kind, in fF, with the periphery run added."""
     total = wiring(subcircuit(text, ARRAY))
     periphery = {kind: femto for kind, femto, _ in wires_netlist.LOADS}
@@ -100,7 +102,7 @@ def line_loads(text):
         missing = [net for net in nets if net not in total]
         if missing:
             raise LoadError(f"no wiring capacitance on {', '.join(missing)}")
-        loads[kind] = max(total[net] for net in nets) * 1e15 + periphery[kind]
+        loads[kind] = scale * (max(total[net] for net in nets) * 1e15 + periphery[kind])
     return loads
 
 
@@ -128,7 +130,13 @@ def run(deck_path, environment):
         environment["SPICE_USERINIT_DIR"]
     except KeyError as error:
         raise LoadError(f"{error.args[0]} is not set") from None
-    loads = line_loads(Path(netlist).read_text())
+    try:
+        scale = float(environment.get("SIGNOFF_LOAD_SCALE", "1"))
+    except ValueError:
+        raise LoadError(f"load_scale {environment['SIGNOFF_LOAD_SCALE']!r} is no number") from None
+    if not scale > 0:
+        raise LoadError(f"load_scale {scale} is not positive")
+    loads = line_loads(Path(netlist).read_text(), scale)
     deck = Path(deck_path).read_text()
     title, _, body = deck.partition("\n")
     params = " ".join(f"c_{kind.lower()}={femto:.4f}f" for kind, femto in loads.items())

@@ -83,10 +83,9 @@ def deck():
 * Row 10 stores 0 on columns 1 to 3, so the other three mux inputs of sense 0
 * swing against the selected one in the read of 1.
 
-* bitline wire load
-* 20 fF is the estimate of spice/wires.spice; replace it by the extracted
-* value, or scale it, with --at bitline_wire=...
-.param bitline_wire = 20f""")
+* wire loads
+* One a line kind, set from the extracted array by benches/extracted_loads.py,
+* which runs this deck; --at load_scale=1.2 scales them all.""")
     add(f"""
 * switching point of the mux and latch path
 * The lowest share of VDD that benches/latch_switch.sp found over the five
@@ -130,7 +129,8 @@ vbench vbench 0 {vdd}
 * sequencer
 xseq in_clk in_rst_n in_addr0 in_addr1 in_addr2 in_addr3 in_wsel0 in_wsel1 in_we
 + in_din0 in_din1 in_din2 in_din3 a0 a1 a2 a3 sel0 sel1 sel2 sel3 d0 d1 d2 d3
-+ wlen vlow wena wenb wpd pre_b sae vdd 0 ottram_seq
++ wlen vlow wena wenb wpd0 wpd1 wpd2 wpd3 pre_b0 pre_b1 pre_b2 pre_b3 sae
++ vdd 0 ottram_seq
 
 * row decoder and column driver""")
     add("xrowdec a0 a1 a2 a3 wlen vlow")
@@ -140,9 +140,9 @@ xseq in_clk in_rst_n in_addr0 in_addr1 in_addr2 in_addr3 in_wsel0 in_wsel1 in_we
     add("+ " + " ".join(f"wla{c}" for c in range(COLUMNS)))
     add("+ " + " ".join(f"wlb{c}" for c in range(COLUMNS)) + " vdd 0 coldrv")
 
-    add("\n* precharge and write pull-down")
+    add("\n* precharge and pull-down, word c%4 of column c")
     for c in range(COLUMNS):
-        add(f"xcolio{c:<2} bl{c:<2} pre_b wpd vdd 0 colio")
+        add(f"xcolio{c:<2} bl{c:<2} pre_b{c % 4} wpd{c % 4} vdd 0 colio")
 
     add("\n* sense, bit b on columns 4b to 4b+3, and capture flops")
     for b in range(4):
@@ -157,15 +157,15 @@ xseq in_clk in_rst_n in_addr0 in_addr1 in_addr2 in_addr3 in_wsel0 in_wsel1 in_we
     for row, col in cells():
         add(f"xr{row}c{col} bl{col} wl{row} wla{col} wlb{col} vvss{row} vdd 0 sedf10t")
 
-    add("\n* wire loads, as in spice/wires.spice")
+    add("\n* extracted wire loads")
     for c in range(COLUMNS):
-        add(f"cbl{c}  bl{c}  0 {{bitline_wire}}")
+        add(f"cbl{c}  bl{c}  0 {{c_bl}}")
     for r in range(ROWS):
-        add(f"cwl{r}  wl{r}  0 10f")
-        add(f"cvvss{r} vvss{r} 0 10f")
+        add(f"cwl{r}  wl{r}  0 {{c_wl}}")
+        add(f"cvvss{r} vvss{r} 0 {{c_vvss}}")
     for c in range(COLUMNS):
-        add(f"cwla{c} wla{c} 0 15f")
-        add(f"cwlb{c} wlb{c} 0 15f")
+        add(f"cwla{c} wla{c} 0 {{c_wla}}")
+        add(f"cwlb{c} wlb{c} 0 {{c_wlb}}")
 
     add("\n* stored data and the output latches")
     add("* Every latch starts opposite to the first read, so both reads flip it.")

@@ -97,3 +97,10 @@ def test_an_ngspice_error_raises():
 def test_run_needs_the_signoff_environment(tmp_path):
     with pytest.raises(extracted_loads.LoadError):
         extracted_loads.run(tmp_path / "deck.sp", {})
+
+
+def test_scale_multiplies_every_load():
+    plain = extracted_loads.line_loads(netlist())
+    heavy = extracted_loads.line_loads(netlist(), 1.2)
+    for kind in KINDS:
+        assert heavy[kind] == pytest.approx(1.2 * plain[kind])
