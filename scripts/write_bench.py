@@ -38,12 +38,13 @@ vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 
 * control sources, one access of each phase
+* The bitline's pull-down stays on and its precharge off, as in every write.
 vwlen stim_wlen 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 90n {vdd} 90.1n 0)
 vvlow stim_vlow 0 pwl(0 0 10n 0 10.1n {vdd} 25n {vdd} 25.1n 0)
 vwena stim_wena 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
 vwenb stim_wenb 0 pwl(0 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0)
-vwpd  stim_wpd  0 pwl(0 0 8n 0 8.1n {vdd} 42n {vdd} 42.1n 0 58n 0 58.1n {vdd} 92n {vdd} 92.1n 0)
-vpreb stim_preb 0 pwl(0 0 7n 0 7.1n {vdd} 43n {vdd} 43.1n 0 57n 0 57.1n {vdd} 93n {vdd} 93.1n 0)
+vwpd  stim_wpd  0 {vdd}
+vpreb stim_preb 0 {vdd}
 vdin0 stim_din0 0 pwl(0 0 50n 0 50.1n {vdd})
 
 * kit buffers
@@ -195,7 +196,8 @@ vzero stim_zero  0 0
 * sequencer
 xseq clk rst_n addr0 addr1 addr2 addr3 wsel0 wsel1 we din0 din1 din2 din3
 + a0 a1 a2 a3 sel0 sel1 sel2 sel3 d0 d1 d2 d3
-+ wlen vlow wena wenb wpd pre_b sae vdd 0 ottram_seq
++ wlen vlow wena wenb wpd0 wpd1 wpd2 wpd3 pre_b0 pre_b1 pre_b2 pre_b3 sae
++ vdd 0 ottram_seq
 
 * drivers
 xrowdec a0 a1 a2 a3 wlen vlow""")
@@ -204,9 +206,9 @@ xrowdec a0 a1 a2 a3 wlen vlow""")
     lines.append("xcoldrv sel0 sel1 sel2 sel3 d0 d1 d2 d3 wena wenb")
     lines.append("+ " + names("wla0", "wlax"))
     lines.append("+ " + names("wlb0", "wlbx") + " vdd 0 coldrv")
-    lines.append("xcolio bl0 pre_b wpd vdd 0 colio")
+    lines.append("xcolio bl0 pre_b0 wpd0 vdd 0 colio")
     for c in range(1, SIZE):
-        lines.append(f"xcoliox{c} blx{c} pre_b wpd vdd 0 colio")
+        lines.append(f"xcoliox{c} blx{c} pre_b{c % 4} wpd{c % 4} vdd 0 colio")
 
     lines.append("\n* sense, bit b on columns 4b to 4b+3, and its capture flops")
     bitlines = ["bl0"] + [f"blx{c}" for c in range(1, SIZE)]
