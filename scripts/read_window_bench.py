@@ -97,8 +97,10 @@ def deck():
 .param switch_share = {SWITCH_SHARE}""")
     add("""
 * simulator
-* Device bypass stays off and the step is capped, as in the macro benches.
-.option klu bypass=0
+* Device bypass stays off, as in the macro benches. A tight truncation-error
+* tolerance (trtol=1) keeps the edges to within a few ps with steps of up to
+* 0.25 ns, where fixed 0.1 ns steps took twice as long.
+.option klu bypass=0 trtol=1
 
 * supplies
 vdd    vdd    0 {vdd}
@@ -183,7 +185,7 @@ xseq in_clk in_rst_n in_addr0 in_addr1 in_addr2 in_addr3 in_wsel0 in_wsel1 in_we
     sample_first = second + PERIOD_NS / 4
     sample_second = third + PERIOD_NS / 4
     add(f"""
-.tran 20p {STOP_NS:g}n 0 0.1n
+.tran 20p {STOP_NS:g}n 0 0.25n
 .save v(sae) v(bl0) v(xsense0.sense0) v(xsense0.latch) v(xsense0.sae_local) v(cap_q0)
 
 * setup margin, read of 0
