@@ -10,13 +10,13 @@ SEQ       = build/seq
 # sequencer ports in subcircuit order
 SEQ_PORTS = CLK RST_N ADDR WSEL WE DIN A SEL D WLEN VLOW WENA WENB WPD PRE_B SAE
 
-.PHONY: all seq stim layout pictures patterns netlists test sim blocks clean pdk_root FORCE
+.PHONY: all seq stim layout extracted pictures patterns netlists test sim blocks clean pdk_root FORCE
 
 STIM      = build/stim
 VECTORS   = $(wildcard tests/cases/*.vec)
 STIMULI   = $(patsubst tests/cases/%.vec,$(STIM)/%.spice,$(VECTORS))
 
-all: seq stim layout
+all: seq stim layout extracted
 
 seq: $(SEQ)/ottram_seq.spice
 
@@ -43,6 +43,14 @@ layout:
 	  { echo "layout: $(KLAYOUT_PYTHON) cannot import klayout.db; set PYTHON_EXE to one that can" >&2; exit 1; }
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/array16x16.py build/gds/array16x16.gds
+
+# extracted array for the macro benches
+# Magic's extraction through signoff, with the couplings that are negligible
+# for both of their nets grounded, so that each macro run is about a fifth
+# faster; scripts/reduce_coupling.py gives the rule.
+extracted: layout
+	signoff extract signoff/array.toml array16x16 --out build/extract --to build/extracted
+	$(PYTHON) scripts/reduce_coupling.py build/extracted/array16x16.spice build/extracted/array16x16_reduced.spice
 
 # bench stimuli from the vector files
 # The half-select stimulus also watches every cell that no write touches.
