@@ -6,8 +6,10 @@
 Ottram design notes
 ==============================
 
-Each note gives what failed, its cause and its fix. Figures are schematic
-simulations with ``signoff sim`` at the corner named.
+Each note gives what failed, its cause and its fix. Figures are simulations
+with ``signoff sim`` at the corner named, on the schematic with the
+estimated wire loads unless a note says extracted (the drawn array's
+extraction in place of spice/array16x16.spice, section 6).
 
 1. Cell
 =======
@@ -218,8 +220,13 @@ with the estimated wire loads, before the array was drawn) then read 0
 wrong at 1.3 and 1.25 V, and 6 of 152 at 1.2 V: the four bits of the word
 written in cycle 38, the first write after a run of 19 reads, read back in
 cycle 57, and two bits read in cycle 25. Those six were not traced
-further. The stretch row at 1.2 V stays unmet; the macro works at ss down
-to 1.25 V at 20 MHz.
+further. The stretch row at 1.2 V stays unmet; the macro then worked at
+ss down to 1.25 V at 20 MHz.
+
+Since then the chain went to eleven taps and back to ten (3.4, 5.2) and the
+read precharges its own word only. The CI run of the extracted array
+(``bash .ci/run``, pattern at ss and 1.2 V) read 35 of 152 bits wrong;
+LOWV_RESULT
 
 3.4 Write windows narrower than the write
 -----------------------------------------
@@ -334,6 +341,24 @@ right, at 20% more run time; a tighter truncation-error tolerance
 (trtol = 1) or Gear integration also held the latch but ran several times
 slower.
 
+4.3 A planted cell fault that the extraction refuses
+---------------------------------------------------
+*Failed.* The first planted circuit fault wired the Q-side power gate of
+spice/sedf10t.spice to WLB. With the extracted array in the macro, the
+fault's run of write_time_1 gave no value in any of its 30 samples:
+signoff reported build/extracted/array16x16_reduced.spice as not an
+extraction of the patched cell (each WLA port of the layout had 16 more
+pfet gates than the patched schematic), so the fault was never simulated.
+
+*Cause.* The cell exists in the macro only inside the drawn array, so a
+change of its schematic alone describes a circuit that the layout no
+longer is.
+
+*Fix.* The circuit fault sits in a schematic block: one data buffer of
+coldrv takes its second stage's gate from D0 instead of D0_B, so D0_T
+follows D0_B, no WLB line of columns 0 to 3 falls in a write of 1, and the
+write bench's Q never reaches 90% (tests/faults/coldrv_data_gate.patch).
+
 5. Supply current
 =================
 
@@ -390,16 +415,63 @@ bitlines of 20 fF each a cycle, 0.45 pC.
 
 *Fix.* A change of the column scheme, not of sizes. Every bitline is now
 held low between accesses and through a write, and a read precharges only
-the four bitlines of its word, from start to tap 1, then opens WL on tap 2
-(a write still opens it on tap 1). The pull-down and the precharge come as
+the four bitlines of its word, from start to tap 2, then opens WL on tap 3
+(a write still opens it on tap 1) and closes it on tap 8; SAE runs from
+tap 3 to tap 7, and the bitlines are pulled low again on tap 10. The pull-down and the precharge come as
 one pair of lines a word from the sequencer, and the precharge PMOS is
 1.0/0.18 so that it fills a bitline from low within the tap and leaks
 little with VDD across it. A row-half-selected cell sees a low bitline in
 a read as it already did in a write, and with WL low no cell sees its
-bitline at all. The power bench at tt (extracted array) then gave 45.6 uA
-with every bit read right, the read bench at ss 8.85 ns from the clock,
-1 tap and its gates later than before (6.57 ns), and the hold bench at ff
-0.030 nA/bit. Charge that remains a write: the VVSS swing of fifteen rows,
+bitline at all. Since a write leaves its bitlines low, no precharge has to
+return after it, and the chain is ten taps again: tap 10 closes WLEN of a
+write, pulls the read word's bitlines low and clears the chain. With two
+taps of precharge and eleven taps, the power bench at tt (extracted array)
+gave 45.6 uA with every bit read right, the read bench at ss 10.71 ns from
+the clock, two taps and their gates later than before (6.57 ns, schematic),
+and the hold bench at ff 0.030 nA/bit. The figures with ten taps are those
+of the README's results. Charge that remains a write: the VVSS swing of fifteen rows,
 the write lines and their decode, the sequencer; a read: four bitlines and
 the sequencer.
+
+5.3 One tap of precharge from a low bitline
+-------------------------------------------
+*Failed.* The first cut of the per-word precharge ran from start to tap 1.
+The pattern at tt (extracted array) read a bit wrong in cycle 35: its BL
+had reached only 0.72 V when WL rose.
+
+*Cause.* The bitline now starts each read from ground, not from VDD, and
+one tap (about 0.75 ns at tt, less the gate delays at both ends of the
+window) was too short to fill it through the 1.0/0.18 PMOS.
+
+*Fix.* The precharge runs to tap 2 and WL opens on tap 3. The column I/O
+bench then fills a bitline to 90% of VDD in 0.70 ns at tt, 1.27 ns at ss
+and 0.46 ns at ff, against a precharge window of 1.11, 2.47 and 0.71 ns in
+the sequencer bench (kit cells, 50 fF loads), and the pattern at every
+corner reads every bit right (the README's results).
+
+6. Layout and extraction
+========================
+
+6.1 Couplings of the extraction in the macro runs
+-------------------------------------------------
+*Cost.* Magic's extraction of the drawn array carries 13,995 coupling
+capacitors, and every macro bench carries the extracted array.
+
+*Cause.* Half of the couplings are under 20 aF and three quarters under
+60 aF, between nets that each carry femtofarads of wiring: they join
+neighbouring nodes in the matrix and move no waveform.
+
+*Fix.* ``make extracted`` grounds a coupling when it is under 3% of the
+wiring capacitance of both nets it joins (scripts/reduce_coupling.py,
+6,470 of 13,995), so each net keeps its total capacitance. The read bench
+at ss gave 10.710 ns with the reduced netlist against 10.715 ns with the
+full one, and ran about 18% faster.
+
+6.2 Node capacitance of the drawn cell
+--------------------------------------
+Not a failure, a difference the extracted runs settle. The drawn cell's X
+node carries 1.82 fF against the 1.28 fF that the schematic's junction areas
+give, and its VVSS diffusion is larger than the schematic assumed. The X
+node sets the half-select drop (1.1), so half_select is judged on the
+extracted array like every other macro row (the README's results).
 
