@@ -469,9 +469,66 @@ full one, and ran about 18% faster.
 
 6.2 Node capacitance of the drawn cell
 --------------------------------------
-Not a failure, a difference the extracted runs settle. The drawn cell's X
-node carries 1.82 fF against the 1.28 fF that the schematic's junction areas
-give, and its VVSS diffusion is larger than the schematic assumed. The X
-node sets the half-select drop (1.1), so half_select is judged on the
-extracted array like every other macro row (the README's results).
+Not a failure: a difference that the extracted runs measure. The drawn
+cell's X node carries 1.82 fF against the 1.28 fF that the schematic's
+junction areas give, and its VVSS diffusion is larger than the schematic
+assumed. The X node sets the half-select drop (1.1). The half_select bench
+on the extracted array gave 7.55% of VDD at tt, 8.22 at ss, 6.84 at ff,
+6.93 at sf and 5.58 at fs (whole sign-off run, ``signoff run -j 6
+signoff/ottram.toml``), against 5.3, 5.0, 4.7, 5.4 and 6.4% on the
+schematic with the three-tap write phases (1.4). The per-word precharge
+(5.2) came between the two runs, so the shares of the drawn X node and of
+the new column scheme were not split apart. The worst case moved from fs
+to ss and is still under the 10% limit, with 1.8% of VDD to spare.
 
+7. Crossings outside the specification's corners
+================================================
+
+Each block's shortest bench was run once at three crossings of process,
+supply and temperature that the specification's corners leave out, with
+``signoff sim benches/blocks.toml seq colio sense rowdec coldrv`` and
+``signoff sim signoff/ottram.toml rsnm`` (``--corner ss --at temp=70``,
+``--corner ff --at vdd=1.35 --at temp=0``, ``--corner ff --at vdd=1.35
+--at temp=70``; schematic blocks, kit cells in the sequencer bench with
+50 fF loads). No block stopped working and no figure missed a row of the
+specification.
+
+==========================================  ========  ==========  ===========
+figure                                      ss 70 C   ff 1.35 V   ff 1.35 V
+                                                      0 C         70 C
+==========================================  ========  ==========  ===========
+seq: precharge window, PRE_B low, ns        1.88      1.50        1.23
+seq: smallest ordering margin, ns           1.23      0.94        0.78
+seq: precharge off to WLEN rise, ns         1.52      1.13        0.95
+seq: quiet-line peak, % of VDD              0.07      0.11        0.12
+colio: bitline precharged to 90%, ns        1.02      0.79        0.68
+colio: bitline peak in a write, mV          71        65          73
+sense: WL to DOUT, read of 0, ns            1.62      0.92        0.86
+sense: DOUT to SAE close, ns                2.04      2.73        2.77
+sense: read of 1, margin to the trip, mV    578       616         563
+rowdec: VVSS drop in a read, mV             73        72          98
+rowdec: WL rise, ns                         0.91      0.68        0.63
+coldrv: write 0 / write 1, ns               1.87/1.78 1.58/1.49   1.31/1.24
+coldrv: half-select dip on WLA, % of VDD    5.07      4.71        4.73
+cell: read SNM, worst of 30 samples, mV     548       517         543
+==========================================  ========  ==========  ===========
+
+The smallest ordering margin is that of VLOW open to WENA open at all
+three crossings. Against ff at its own 1.65 V and 70 C, the crossings are
+slower, so every margin is wider; the precharge window still holds the
+column I/O's fill with at least 0.55 ns to spare.
+
+Passives against transistors: the two window benches were run with every
+extracted line load (and the periphery run beside it) scaled by 1.2 at ff
+and by 0.8 at ss (``--at load_scale=1.2`` and ``0.8``; extracted loads,
+30 samples each). Both are met in every sample, and every read and write
+is right and held.
+
+======================================  ==================  ==================
+row, worst of 30 samples                ff, loads x 1.2     ss, loads x 0.8
+======================================  ==================  ==================
+read_window_setup, ns                   0.97 (sample 3)     4.23 (sample 3)
+read_window_hold, mV                    569 (sample 20)     466 (sample 8)
+write_window_0, ns                      0.25 (sample 1)     1.93 (sample 1)
+write_window_1, ns                      0.28 (sample 1)     1.95 (sample 3)
+======================================  ==================  ==================

@@ -158,14 +158,16 @@ The clock must be stopped low for hold. RST_N clears every access window
 asynchronously, so at power-up every WL, WLA and WLB is low and every VVSS
 high. The kit's sf corner has a stronger NMOS and a weaker PMOS than tt at
 1.35 V and 0 C (274 uA against 196 uA NMOS on-current for W = 1 um), and fs
-the reverse; the corner comments of the locked limits describe them the other
-way round. Both corners are run for every row, so nothing is left out.
+the reverse, as the corner comments of the locked limits now say. Both
+corners are run for every row.
 
 The half-select excursion moves by up to 1% of VDD between runs that differ
 only in the simulator's device bypass (5.7 against 4.9% at tt), because the
-bench keeps a 20 ns step ceiling through its 15 us clock-high hold. The
-margin to the 10% limit is larger than that, and the corner work will
-settle the step.
+bench keeps a 20 ns step ceiling through its 15 us clock-high hold. Every
+macro bench now runs with bypass off (design notes 4.2), so the figures of
+the half_select row are those without bypass; how much the 20 ns ceiling
+itself moves them was not measured. The margin to the 10% limit is larger
+than the 1% seen.
 
 4. Findings on the first cut
 ============================

@@ -99,7 +99,10 @@ def deck():
 * simulator
 * Device bypass stays off, as in the macro benches. A tight truncation-error
 * tolerance (trtol=1) keeps the edges to within a few ps with steps of up to
-* 0.25 ns, where fixed 0.1 ns steps took twice as long.
+* 0.25 ns, where fixed 0.1 ns steps took twice as long. Steps of up to 1 ns
+* moved the setup margin by 50 ps at ff. The print step equals the cap; a
+* 20 ps print step gave the same figures in a sample at tt and took 12%
+* longer.
 .option klu bypass=0 trtol=1
 
 * supplies
@@ -185,7 +188,7 @@ xseq in_clk in_rst_n in_addr0 in_addr1 in_addr2 in_addr3 in_wsel0 in_wsel1 in_we
     sample_first = second + PERIOD_NS / 4
     sample_second = third + PERIOD_NS / 4
     add(f"""
-.tran 20p {STOP_NS:g}n 0 0.25n
+.tran 0.25n {STOP_NS:g}n 0 0.25n
 .save v(sae) v(bl0) v(xsense0.sense0) v(xsense0.latch) v(xsense0.sae_local) v(cap_q0)
 
 * setup margin, read of 0

@@ -230,9 +230,11 @@ xrowdec a0 a1 a2 a3 wlen vlow""")
 * 0.25 ns runs in a third of the time of fixed 50 ps steps and comes closer
 * to 20 ps steps: at ff, sample 1, the margins read 0.270 and 0.301 ns
 * against 0.259 and 0.284 with 20 ps, where 50 ps steps read 0.296 and
-* 0.328 ns.
+* 0.328 ns. Steps of up to 1 ns moved the write-1 margin by 48 ps at tt.
+* The print step equals the cap; a 50 ps print step gave the same figures in
+* a sample at tt and took 10% longer.
 .option klu bypass=0 trtol=1
-.tran 0.05n {END}n 0 0.25n
+.tran 0.25n {END}n 0 0.25n
 .save v(wla0) v(wlb0) v(xcell.q) v(xcell.qb)
 
 * write 0
