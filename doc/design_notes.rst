@@ -226,7 +226,10 @@ ss down to 1.25 V at 20 MHz.
 Since then the chain went to eleven taps and back to ten (3.4, 5.2) and the
 read precharges its own word only. The CI run of the extracted array
 (``bash .ci/run``, pattern at ss and 1.2 V) read 35 of 152 bits wrong;
-LOWV_RESULT
+``signoff sim signoff/ottram.toml pattern --corner ss --at vdd=1.25,1.3``
+read every bit right at both supplies (extracted). The macro works at ss
+down to 1.25 V at 20 MHz; the wrong bits at 1.2 V were not traced, and the
+stretch row stays printed as missed.
 
 3.4 Write windows narrower than the write
 -----------------------------------------
@@ -250,6 +253,8 @@ returns and the chain clears on tap 11. Every ordering keeps a whole tap,
 and the read keeps its own taps. The table gives the worst margins of 30
 samples at each corner, in ns, with their samples (write_window,
 schematic). Every one of the 150 samples holds its data after both writes.
+The figures with the extracted array, the per-word precharge and ten taps
+are in the README's results (worst 0.28 and 0.31 ns, at ff).
 
 =======  ===============  ===============
 corner   write 0          write 1
@@ -522,7 +527,10 @@ Passives against transistors: the two window benches were run with every
 extracted line load (and the periphery run beside it) scaled by 1.2 at ff
 and by 0.8 at ss (``--at load_scale=1.2`` and ``0.8``; extracted loads,
 30 samples each). Both are met in every sample, and every read and write
-is right and held.
+is right and held. With the extracted loads as drawn, the CI run gave
+1.00 ns, 571 mV, 0.28 and 0.31 ns at ff, and 4.10 ns, 467 mV, 1.80 and
+1.86 ns at ss, so the heavier lines cost the ff read 0.03 ns of setup
+margin and the ff writes 0.03 ns each.
 
 ======================================  ==================  ==================
 row, worst of 30 samples                ff, loads x 1.2     ss, loads x 0.8

@@ -9,9 +9,12 @@ Ottram design review
 The plan was reviewed twice by reading it against the specification and the
 SEDF10T cell of "A data-aware write-assist 10T SRAM cell with
 bit-interleaving capability". Neither review simulated anything. Every
-finding below is settled by a run of the project, named in the last column;
-figures are schematic simulations with the estimated wire loads of
-spice/wires.spice unless a row says otherwise.
+finding below is settled by a run of the project, named in the last column.
+Figures marked extracted come from the whole sign-off run in CI
+(``signoff run -j 6 signoff/ottram.toml``), with the drawn array's
+extraction in every macro bench and the periphery on its schematic; figures
+marked schematic come from earlier runs with the schematic array and the
+estimated wire loads.
 
 1. Findings
 ===========
@@ -42,7 +45,9 @@ covers it.
        selected cells of each written row. Met: worst 6.0% of VDD at fs
        (4.9 tt, 5.9 ss, 4.4 ff, 4.4 sf), schematic. With the three-tap
        write phases (``signoff sim``, not a whole sign-off run): 6.4% at
-       fs (5.3 tt, 5.0 ss, 4.7 ff, 5.4 sf).
+       fs (5.3 tt, 5.0 ss, 4.7 ff, 5.4 sf). Extracted, with the per-word
+       precharge: 8.22% at ss (7.55 tt, 6.84 ff, 6.93 sf, 5.58 fs); the
+       drawn X node is 1.82 fF against 1.28 fF (design notes 6.2).
    * - F2
      - Same column, other row, stored Q = 0, VVSS high: VVSS - M10 - X - M8 -
        Q drives Q up against the pull-down.
@@ -63,7 +68,10 @@ covers it.
        project's own rows hold each at zero or more. Met: smallest at ff,
        precharge off to WL rise 0.87 ns, WLB fall to WL fall 0.55 ns, WL
        fall to precharge on 0.23 ns, SAE close to WL fall 0.81 ns; at ss
-       2.6, 2.0, 0.9 and 2.9 ns. Schematic.
+       2.6, 2.0, 0.9 and 2.9 ns. Schematic. With the per-word precharge
+       (F9), extracted, smallest at ff: precharge off to WL rise 1.06 ns,
+       VVSS back to WLB rise 0.36, WLB fall to WL fall 0.71, SAE close to
+       WL fall 1.05, WL fall to the bitlines' pull-down 0.36 ns.
    * - F4
      - Hold current taken at the array VDD alone misses the BL and VVSS
        paths that return through the array ground.
@@ -73,7 +81,8 @@ covers it.
        transient, divided by 256.
      - hold bench at ff prints leak_na_per_bit and, beside it, the lone
        cell's cell_leak_na. Met: 0.032 nA/bit out of VSSA, 0.032 nA for
-       the lone cell, schematic.
+       the lone cell, schematic; 0.031 nA/bit extracted. The drawn array
+       alone (array_hold) gives 0.029 nA/bit.
    * - F5
      - A read of a row whose 16 cells all store QB = 1 sinks 16 read
        currents through one VVSS driver; an undersized driver lifts VVSS.
@@ -81,24 +90,10 @@ covers it.
      - VVSS pull-down of W/L at least 44 in rowdec.
      - read bench at ss reads a row whose 16 cells all hold QB = 1
        (data 0), so every read buffer conducts, and prints vvss_drop_mv.
-       Met: 73 mV, read access 6.3 ns. The power bench at tt gives
-       53.2 uA, over the 50 uA limit and on the open list (design notes,
-       section 5.1). CPU times of every bench are in the README.
-   * - F6
-     - The write bench drives 10 ns WLA and WLB pulses, while the
-       sequencer opens each write phase for two taps; at ss the nominal
-       cell reached 90% only 0.05 ns before WLA fell, and mismatch spreads
-       the write time.
-     - serious
-     - A bench through the sequencer's own windows found the margin below
-       zero without mismatch at tt, ff, sf and fs. Each write phase is now
-       three taps wide, with eleven taps in the chain (design notes 3.3).
-     - write_window bench, 30 samples at every corner, rows of the
-       project's own: margin of each write at zero or more, and the cell
-       still holding after its cycle and the read after it. Met
-       (``signoff sim``): worst margins 0.25 ns for write 0 and 0.33 ns
-       for write 1, both at ff; 0.42 and 0.56 at tt, 1.52 and 1.77 at
-       ss; every sample holds. Schematic.
+       Met: 73 mV, read access 6.3 ns, schematic. Extracted, with the
+       per-word precharge (F9): 25 mV, since only the four precharged
+       bitlines of the word draw a read current, and read access
+       10.71 ns, two taps later (limit 12).
 
 2. Cases of the second review
 =============================
@@ -124,9 +119,10 @@ covers it.
        rows' VVSS is back high, so a WLB column's stored QB = 1 is not
        discharged. VLOW falls before WLB rises.
      - power bench at tt with every other row storing zeros: the array
-       draws 0.19 uA of the 53.2 uA total, so no static current flows.
-       The order of VVSS and WLB is a row of the project's own
-       configuration; 0.30 ns at ff, the smallest corner.
+       draws 0.19 uA of the 53.2 uA total, so no static current flows
+       (schematic). The order of VVSS and WLB is a row of the project's
+       own configuration; 0.30 ns at ff, the smallest corner, schematic,
+       and 0.36 ns extracted.
    * - 2
      - A slow clock leaves WLA high for all of the clock's high time, and a
        floating stored 1 on that column leaks away.
@@ -172,8 +168,9 @@ than the 1% seen.
 4. Findings on the first cut
 ============================
 
-Findings on the first cut are entered here as their runs settle them. The
-table gives the one on the read window.
+The first cut (schematic array, estimated wire loads, nominal benches) was
+reviewed for what its benches could not show. Each finding is settled by
+runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -184,16 +181,72 @@ table gives the one on the read window.
      - Severity
      - Fix, or reason for none
      - Run and result
+   * - F6
+     - The write bench drives 10 ns WLA and WLB pulses, while the
+       sequencer opened each write phase for two taps; at ss the nominal
+       cell reached 90% only 0.05 ns before WLA fell, and mismatch spreads
+       the write time over 0.36 ns.
+     - serious
+     - A bench through the sequencer's own windows found the margin below
+       zero without mismatch at tt, ff, sf and fs (design notes 3.4).
+       Each write phase is three taps wide: VLOW taps 0 to 5, WENA 1 to 4,
+       WENB 6 to 9, WLEN closing on tap 10. The line driver keeps its
+       weak pull-up: a 3/0.18 one widened the write margins but raised the
+       worst half-select drop from 6.4 to 6.8% of VDD (design notes 1.4).
+     - write_window bench (sequencer, coldrv, rowdec, colio and the cell
+       with its extracted line loads, every device with mismatch), 30
+       samples at every corner; rows of the project's own: each margin at
+       zero or more and the written state held. Met, extracted
+       loads (CI): worst margins 0.28 ns for write 0 and 0.31 ns for
+       write 1, both at ff (tt 0.51 and 0.53, ss 1.80 and 1.86, sf 1.08
+       and 1.18, fs 0.76 and 0.70); every one of the 150 samples holds
+       both writes. Outside CI, with every line load x 1.2 at ff: 0.25 and
+       0.28 ns (design notes 7).
    * - F7
-     - SAE closes the latch on tap 5 whatever the bitline does, and the
+     - SAE closes the latch on a tap whatever the bitline does, and the
        read bench is nominal; a slow cell under mismatch, or fast taps
        against a heavy bitline, can be latched wrong.
      - serious
-     - None needed: every margin is positive, so the read windows (SAE
-       taps 1 to 5, WL closing on tap 6, precharge on tap 7) stand.
-     - read_window bench, one column through the sequencer, 30 samples at
-       every corner, rows of the project's own. Setup margin worst 0.98 ns
-       at ff (3.89 ss, 1.65 tt, 4.07 sf, 1.82 fs), hold margin worst
-       466 mV at fs, both reads right in every sample. Outside CI, 0.90 ns
-       at ff with the bitline wire at 24 fF, 4.02 ns at ss with 16 fF.
-       Schematic, signoff sim, not a whole sign-off run.
+     - None needed for the windows: every margin is positive. The read
+       taps moved with F9 (precharge to tap 2, WL taps 3 to 8, SAE taps 3
+       to 7).
+     - read_window bench, one column through the sequencer with the
+       extracted loads, 30 samples at every corner; rows of the project's
+       own: setup margin and hold margin at zero or more, both reads
+       right. Met, extracted loads (CI):
+       setup margin worst 1.00 ns at ff (tt 1.64, ss 4.10, sf 4.05, fs
+       1.89), hold margin worst 465 mV at fs (tt 519, ss 467, ff 571, sf
+       468), both reads right in all 150 samples. Outside CI, with every line load x 1.2 at ff:
+       0.97 ns and 569 mV; x 0.8 at ss: 4.23 ns and 466 mV (design notes
+       7).
+   * - F8
+     - At 1.2 V and ss the pattern read 79 of 152 bits wrong: a tap took
+       about 4 ns, tap 10 was still high at the next edge and held the
+       start flop cleared, so every other access was dropped.
+     - moderate (a stretch row; the specification's supply floor is
+       1.35 V)
+     - Every tap after the first delay cell goes through an AND with busy
+       (start or write), so all taps fall one gate after both flops clear
+       (design notes 3.3).
+     - pattern at ss, extracted: 0 errors at 1.3 and 1.25 V (``signoff
+       sim``), 35 of 152 at 1.2 V (the stretch row, CI). The macro works
+       at ss down to 1.25 V at 20 MHz; the stretch row stays printed as
+       missed and gates nothing.
+   * - F9
+     - Supply current 53.2 uA at tt against 50: a write discharged all 16
+       bitlines and the precharge restored them, and a read of a row of
+       zeros let all 16 discharge though only four are read.
+     - serious (a binding row)
+     - A change of the column scheme: every bitline is held low between
+       accesses and through a write, and a read precharges only the four
+       bitlines of its word (one PRE_B and WPD pair a word from the
+       sequencer, colio precharge 1.0/0.18). A row-half-selected cell sees
+       a low bitline in a read as it already did in a write. One tap of
+       precharge was too short from a low bitline, so the precharge runs
+       two taps (design notes 5.2, 5.3). With no precharge to restore
+       after a write, the chain is back to ten taps.
+     - power at tt, extracted: 45.1 uA, every bit read right. Followed by
+       the F6, F7 and half_select benches again, every corner (rows
+       above and F1), the pattern with the new ordering row (WL of a read
+       falls before its bitlines are pulled low: 0.36 ns at ff), read
+       access 10.71 ns at ss, hold 0.031 nA/bit at ff.

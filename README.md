@@ -10,9 +10,12 @@ nfet_01v8 and pfet_01v8; the access sequencer is SystemVerilog, synthesised
 by Yosys to sky130_fd_sc_hd and simulated as the kit's transistor cells
 inside the macro.
 
-This is the first cut: the whole macro works as transistors on the
-schematic with estimated wire loads. The array is not drawn yet, so no
-figure below is extracted.
+The 16 x 16 array is drawn (layout/array16x16.py), passes DRC and LVS as a
+block of its own, and its extraction stands in every macro bench; the
+periphery (row decoder, column driver, column I/O, sense) is simulated from
+its schematic with the estimated runs from the array's edge to it
+(spice/wires.spice). The model, the sequencer's logic benches, its flow and
+the datasheet are not built yet; they are on the open list.
 
 ## 1. Block diagram
 
@@ -21,10 +24,10 @@ figure below is extracted.
    |    |      |         |      |     |
  +-v----v------v---------v------v-----v--------------+
  | ottram_seq: input flops, start/write flops,       |  rtl/ottram_seq.sv
- | eleven clkdlybuf4s50 taps, one kit gate a window  |
+ | ten clkdlybuf4s50 taps, one kit gate a window     |
  +--+------+------+-------+------+------+----+----+--+
-   A[3:0] WLEN  VLOW  SEL[3:0] D[3:0] WENA/WENB WPD PRE_B SAE
-    |      |      |      |      |      |      |    |    |
+   A[3:0] WLEN  VLOW  SEL[3:0] D[3:0] WENA/WENB |    |
+    |      |      |      |      |      |   WPD[3:0] PRE_B[3:0] SAE
  +--v------v------v-+  +-v------v------v-+    |    |    |
  | rowdec           |  | coldrv          |    |    |    |
  | WL, VVSS per row |  | WLA = WENA.SEL.~D|   |    |    |
@@ -33,8 +36,8 @@ figure below is extracted.
   WL[15:0] VVSS[15:0]  WLA[15:0] WLB[15:0]    |    |    |
     |         |           |         |      +--v----v--+ |
  +--v---------v-----------v---------v--+   | colio x16| |
- | array16x16: 256 sedf10t, VDDA/VSSA  |<->| precharge| |
- | column 4b+w = bit b of word w       |   | pull-down| |
+ | array16x16: 256 sedf10t, VDDA/VSSA  |<->| pull-down| |
+ | column 4b+w = bit b of word w       |   | precharge| |
  +------------------+------------------+   +----------+ |
                     | BL[15:0]                          |
  +------------------v-----------------------------------v-+
@@ -45,9 +48,25 @@ figure below is extracted.
 A write takes two phases inside one clock-high window. WLA writes the zeros
 while VLOW holds every row's VVSS low, so no half-selected cell carries a
 read current; WLB then writes the ones with the other rows' VVSS back high.
-Every window opens and closes on taps of a kit delay chain started by the
-rising clock edge, so no access lasts longer than the chain, whatever the
-clock's high time.
+Every bitline is held low between accesses and through a write (WPD); a
+read precharges only the four bitlines of its word (PRE_B of that word)
+before WL opens, and pulls them low again after it closes. Every window
+opens and closes on taps of a kit delay chain started by the rising clock
+edge, so no access lasts longer than the chain, whatever the clock's high
+time. A tap is about 0.75 ns at tt, 1.6 ns at ss and 0.45 ns at ff.
+
+| window | write | read |
+|---|---|---|
+| VLOW (every other row's VVSS low) | tap 0 to tap 5 | - |
+| WENA (WLA of the zeros) | tap 1 to tap 4 | - |
+| WENB (WLB of the ones) | tap 6 to tap 9 | - |
+| WLEN (WL of the row) | tap 1 to tap 10 | tap 3 to tap 8 |
+| PRE_B of the word (precharge) | - | start to tap 2 |
+| WPD of the word (pull-down off) | - | start to tap 10 |
+| SAE (latch open) | - | tap 3 to tap 7 |
+
+Tap 10 also clears the start and write flops, and every tap falls one gate
+after both are low (design notes 3.3).
 
 ## 2. Ports
 
@@ -67,132 +86,144 @@ The macro's ports are listed in the table below.
 
 ## 3. Results
 
-Each figure below comes from one whole `bash .ci/run` in a fresh clone, which
-ran `signoff run signoff/ottram.toml` (bench and corners named) and ended
-SIGNOFF OPEN. Every figure is on the schematic with the estimated wire loads
-of spice/wires.spice; none is extracted and none comes from the model.
-Corners are those of the specification: tt 1.5 V 27 C, ss 1.35 V 0 C,
-ff 1.65 V 70 C, sf and fs 1.35 V at 0 C and 70 C.
+Each figure below comes from one whole `bash .ci/run` in a fresh clone of
+this repository, which ran `signoff run -j 6 signoff/ottram.toml` and
+`signoff run -j 6 signoff/array.toml` (bench and corners named; the run of 24 December 2026, 109 minutes from clone to end).
+Every macro figure is extracted: the drawn array's extraction stands in
+every macro bench, with the periphery on its schematic and the estimated
+runs from the array's edge (spice/wires.spice). The cell benches (rsnm,
+drv) and the write bench's cell are the schematic cell, the write bench
+with its line loads read from the extraction. No figure comes from the
+model, which is not built yet. Corners are those of the specification: tt
+1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf and fs 1.35 V at 0 C and
+70 C.
 
-The table gives every row of the specification (the project's own ordering
-rows follow it).
+The table gives every row of the specification.
 
 | Row | Limit | Result | Bench, corners | Status |
 |---|---|---|---|---|
-| Checkerboard, 64 words at 20 MHz | 0 bit errors | 0 of 256 bits | checkerboard, tt | met |
-| Pattern, both polarities | 0 bit errors | 0 of 152 bits at each corner | pattern, all five | met |
-| Half-select excursion | at most 10% of VDD | 6.0% worst (fs); 4.9 tt, 5.9 ss, 4.4 ff, 4.4 sf | half_select, all five | met |
-| Read SNM at 1.35 V, 30 samples | at least 250 mV | 453.9 mV worst (sf, sample 18); tt 529.8, ss 519.6, ff 543.5, fs 578.3 | rsnm, all five | met |
-| Write time 0, 30 samples | at most 4 ns | 2.52 ns (sample 24) | write, ss | met |
-| Write time 1, 30 samples | at most 4 ns | 2.45 ns (sample 8) | write, ss | met |
-| Read access, clock to DOUT | at most 12 ns | 6.29 ns; VVSS drop 73 mV | read, ss | met |
-| Hold leakage, out of VSSA / 256 | at most 3 nA/bit | 0.032 nA/bit; lone cell 0.032 nA | hold, ff | met |
-| Supply current, writes and reads at 20 MHz | at most 50 uA | 53.2 uA | power, tt | missed, on the open list |
+| Checkerboard, 64 words at 20 MHz | 0 bit errors | 0 of 256 bits | checkerboard, tt, extracted | met |
+| Pattern, both polarities | 0 bit errors | 0 of 152 bits at each corner | pattern, all five, extracted | met |
+| Half-select excursion | at most 10% of VDD | 8.22% worst (ss); 7.55 tt, 6.84 ff, 6.93 sf, 5.58 fs | half_select, all five, extracted | met |
+| Read SNM at 1.35 V, 30 samples | at least 250 mV | 453.9 mV worst (sf, sample 18); tt 529.8, ss 519.6, ff 543.5, fs 578.3 | rsnm, all five, schematic cell | met |
+| Write time 0, 30 samples | at most 4 ns | 2.56 ns (sample 24) | write, ss, schematic cell, extracted line loads | met |
+| Write time 1, 30 samples | at most 4 ns | 2.47 ns (sample 8) | write, ss, schematic cell, extracted line loads | met |
+| Read access, clock to DOUT | at most 12 ns | 10.71 ns; VVSS drop 25 mV | read, ss, extracted | met |
+| Hold leakage, out of VSSA / 256 | at most 3 nA/bit | 0.031 nA/bit; lone cell 0.032 nA | hold, ff, extracted | met |
+| Supply current, writes and reads at 20 MHz | at most 50 uA | 45.1 uA | power, tt, extracted | met |
 | Model read access against transistors | within 15% | not built | | open |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, no negative slack | not built | | open |
-| Retention voltage (stretch) | at most 0.55 V | 0.35 V worst (sf); tt 0.15 | drv, all five | met |
-| Pattern at 1.2 V (stretch) | 0 bit errors | 79 of 152 bits wrong | pattern, ss at 1.2 V | missed, not yet studied, gates nothing |
+| Retention voltage (stretch) | at most 0.55 V | 0.35 V worst (sf); tt 0.15, ss 0.30, ff 0.125, fs 0.25 | drv, all five, schematic cell | met |
+| Pattern at 1.2 V (stretch) | 0 bit errors | 35 of 152 bits wrong | pattern, ss at 1.2 V, extracted | missed, gates nothing |
 
-Every access edge is ordered by the sequencer's taps; the pattern bench
-prints the margins of the first write and the first read as rows of the
-project's own. Their smallest values, all at ff, are 0.87 ns (precharge off
-to WL rise), 0.30 ns (other rows' VVSS back above 90% to WLB rise), 0.55 ns (WLB fall to
-WL fall), 0.23 ns (WL fall to precharge on) and 0.81 ns (SAE close to WL
-fall).
+The drawn array alone (`signoff run signoff/array.toml`, SIGNOFF PASS):
+zero DRC errors in KLayout and Magic, an LVS match, and hold leakage at ff
+of 0.029 nA/bit (array_hold, lines at their hold levels through kit
+buffers, extracted). The cell is 3.51 x 3.68 um, the array 60.48 x 59.42 um
+(3,594 um2) with its tap columns (doc/array16x16_layout.png,
+doc/sedf10t_layout.png).
 
-The read window of one column is held over mismatch by three more rows of
-the project's own, on the read_window bench: column 0 read through the
-sequencer's own windows, first a stored 0 whose read must pull the skewed
-inverter's output through 50% before SAE falls through 50%, then a stored 1
-whose read must keep that output below the switching point of the sense mux
-and latch while the other cells of the column leak onto BL. Unlike the rows
-above, these figures come from `signoff sim signoff/ottram.toml read_window
---corner X --samples 30 -j 2`, run once at each corner, not from a whole
-sign-off run. The table below gives the worst of 30 samples at each corner,
-with the bitline wire at the 20 fF estimate; both reads were captured right
-by the kit flop in every sample.
+Below 1.35 V at ss, the pattern (extracted) read every bit right at 1.3 V
+and at 1.25 V (`signoff sim signoff/ottram.toml pattern --corner ss --at
+vdd=1.25,1.3`) and 35 of 152 wrong at 1.2 V, so the macro works at ss down
+to 1.25 V at 20 MHz (design notes 3.3).
 
-| Corner | Setup margin, worst (sample) | Hold margin, worst (sample) |
-|---|---|---|
-| tt | 1.65 ns (21) | 520 mV (4) |
-| ss | 3.89 ns (21) | 467 mV (28) |
-| ff | 0.98 ns (12) | 573 mV (28) |
-| sf | 4.07 ns (21) | 469 mV (4) |
-| fs | 1.82 ns (21) | 466 mV (23) |
+The project's own rows hold the orderings of the access, the read window
+and the write window.
 
-The same bench, run outside CI with `--at bitline_wire=24f` at ff and
-`--at bitline_wire=16f` at ss, gives 0.90 ns (sample 21) and 467 mV at ff,
-and 4.02 ns (sample 21) and 467 mV at ss, with both reads right in every
-sample. The switching point is 0.35 of VDD, the lowest that the
-latch_switch block bench found over five corners and 30 samples each; the
-hold margin uses that one share at every corner, so it is low by up to
-0.38 of VDD where the latch switches higher (0.73 of VDD at ss).
-The table above predates the three-tap write phases (design notes 3.3),
-which changed the sequencer after that run. Since then the benches below
-were run with `signoff sim`, not yet in a whole sign-off run; the others
-(checkerboard, pattern with its ordering rows, read, hold) have not been
-run again. The
-write_window bench writes one cell 0 and then 1 through the sequencer's own
-windows; its rows of the project's own hold the margin from the rising
-stored node at 90% of VDD to the fall of its write line at zero or more,
-and the cell's data after its cycle and the read after it.
-
-| Row | Limit | Result, worst of 30 samples | Bench, corners | Status |
+| Row | Limit | Result | Bench, corners | Status |
 |---|---|---|---|---|
-| Write 0 inside the WLA window | at least 0 ns | 0.25 ns (ff, sample 22); tt 0.42, ss 1.52, sf 0.92, fs 0.61 | write_window, all five | met |
-| Write 1 inside the WLB window | at least 0 ns | 0.33 ns (ff, sample 2); tt 0.56, ss 1.77, sf 1.22, fs 0.76 | write_window, all five | met |
-| Cell holds after write 0, after write 1 | 1 | 1 in every sample, 8 checks a sample | write_window, all five | met |
-| Half-select excursion | at most 10% of VDD | 6.4% worst (fs); 5.3 tt, 5.0 ss, 4.7 ff, 5.4 sf | half_select, all five | met |
-| Supply current, writes and reads at 20 MHz | at most 50 uA | 55.3 uA (53.2 before) | power, tt | missed, on the open list |
+| Read precharge off before WL rises | at least 0 ns | 1.06 ns (ff); tt 1.81, ss 3.56, sf 3.23, fs 1.97 | pattern, all five, extracted | met |
+| Other rows' VVSS above 90% before WLB rises | at least 0 ns | 0.36 ns (ff); tt 0.57, ss 1.40, sf 1.47, fs 0.72 | pattern, all five, extracted | met |
+| WLB falls before WL | at least 0 ns | 0.71 ns (ff); tt 1.10, ss 2.41, sf 2.52, fs 1.39 | pattern, all five, extracted | met |
+| SAE closes the latch before WL falls | at least 0 ns | 1.05 ns (ff); tt 1.53, ss 3.19, sf 2.85, fs 1.76 | pattern, all five, extracted | met |
+| WL of a read falls before its bitlines are pulled low | at least 0 ns | 0.36 ns (ff); tt 0.96, ss 2.69, sf 2.64, fs 1.43 | pattern, all five, extracted | met |
+| Read of 0: skewed inverter through 50% before SAE falls, 30 samples | at least 0 ns | 1.00 ns (ff, sample 28); tt 1.64, ss 4.10, sf 4.05, fs 1.89 | read_window, all five, extracted loads | met |
+| Read of 1: inverter output below the latch's switching point at SAE close, 30 samples | at least 0 mV | 465 mV (fs, sample 8); tt 519, ss 467, ff 571, sf 468 | read_window, all five, extracted loads | met |
+| Both reads captured right, 30 samples | 0 bit errors | 0 in all 150 samples | read_window, all five, extracted loads | met |
+| Write 0: QB at 90% before WLA falls through 50%, 30 samples | at least 0 ns | 0.28 ns (ff, sample 1); tt 0.51, ss 1.80, sf 1.08, fs 0.76 | write_window, all five, extracted loads | met |
+| Write 1: Q at 90% before WLB falls through 50%, 30 samples | at least 0 ns | 0.31 ns (ff, sample 1); tt 0.53, ss 1.86, sf 1.18, fs 0.70 | write_window, all five, extracted loads | met |
+| Written state held after its cycle and the read after it | 1 | 1 in all 150 samples, each write | write_window, all five, extracted loads | met |
 
-The power split (a trial deck with one supply for each block, tt, run
-before the benches' step cap) is
-sequencer 12.7 uA, row decoder 18.5, column driver 6.2, column I/O 13.5,
-sense 2.6 and array 0.2 uA. The decoder's share is mostly VLOW, which
-swings the VVSS of all 16 rows on every write.
+The read_window bench reads column 0 through the sequencer's own windows
+(its kit cells, rowdec, coldrv, 16 colio, the four sense blocks and the
+capture flops, every device with its mismatch): first a stored 0, whose
+read must pull the skewed inverter's output through 50% before SAE falls
+through 50%, then a stored 1, whose output must stay below the switching
+point of the sense mux and latch (0.35 of VDD, the lowest that the
+latch_switch block bench found) while the 15 other cells of the column
+leak onto BL. The write_window bench writes one cell 0 and then 1 through
+the sequencer's own WENA and WENB windows and holds the margin from the
+rising stored node at 90% of VDD to the 50% fall of its write line. Both
+take the line loads of the extraction (benches/extracted_loads.py). With
+every line load scaled by 1.2 at ff and by 0.8 at ss, outside CI, every
+sample still holds (design notes 7).
 
-Each run's time is ngspice's own elapsed total in the same sign-off run.
-Every run has one thread and a core of its own, so it stands for the CPU
-time.
+The supply current fell from 53.9 to 45.1 uA when every bitline was held
+low between accesses and a read precharged only its own word (design notes
+5.2); the split of the earlier scheme is in design notes 5.1 and 5.2.
 
-| Bench | Corners and samples | Time a run |
-|---|---|---|
-| checkerboard | tt | 37 min |
-| pattern | five corners, and ss at 1.2 V | 19 to 24 min |
-| half_select | five corners | 2.5 to 3.7 min |
-| read | ss | 1.6 min |
-| hold | ff | 1.2 min |
-| power | tt | 4.8 min |
-| write | ss, 30 samples | 18 s a sample |
-| read_window | five corners, 30 samples each | 45 to 60 s a sample, about 130 CPU minutes in all (signoff sim, not the sign-off run) |
-| write_window | five corners, 30 samples each (`signoff sim`) | 1.6 to 2.7 min a sample |
-| rsnm, drv | five corners (rsnm 30 samples each) | a few seconds |
+Each run's time below is ngspice's own elapsed total in that CI run. Six
+runs share the 8 cores at a time, one thread each, so a run's time stands
+for its CPU time. The budget is the CPU time a bench may take in all; the
+benches with `minutes` in signoff/ottram.toml time out a run at that.
 
-The whole sign-off, six runs at a time on the 8 cores, takes about
-52 minutes, over the 30 minutes aimed at: the checkerboard alone is
-37 minutes. That run was made before the read_window rows were added; their
-150 runs add about 130 CPU minutes, some 17 minutes on the 8 cores, and a
-whole sign-off run with them has not been made yet.
+| Bench | Corners and samples | Time a run | CPU in all | Budget |
+|---|---|---|---|---|
+| checkerboard | tt | 58 min | 58 min | 90 min a run |
+| pattern | five corners, and ss at 1.2 V | 33 to 39 min | 216 min | 75 min a run, 240 in all |
+| half_select | five corners | 3.6 to 6.0 min | 21 min | 30 min a run |
+| read | ss | 3.0 min | 3 min | 20 min |
+| hold | ff | 2.0 min | 2 min | 20 min |
+| power | tt | 8.4 min | 8 min | 30 min |
+| write | ss, 30 samples | 22 to 37 s | 15 min | 20 min |
+| read_window | five corners, 30 samples each | 54 to 102 s | 175 min | 200 min |
+| write_window | five corners, 30 samples each | 35 to 77 s | 130 min | 150 min |
+| rsnm, drv | five corners (rsnm 30 samples each) | a few seconds | under 2 min | 5 min |
+| fault coldrv_data_gate | write at ss, 30 samples | | 2.3 min wall | 5 min |
+| array.toml | DRC, LVS, extraction, array_hold at three corners | | under 1 min wall | 5 min |
+
+The whole CI run took 109 minutes, the sign-off of the macro 106 of them:
+about 630 CPU minutes on six runs at a time. That misses both the
+specification's aim of 30 minutes on 8 cores and this project's own target
+of 75 minutes; it stays under the 120-minute landing limit. What holds it
+is the simulated work, not the scheduling: the pattern at six supplies and
+corners (216 CPU minutes), the two window benches over 150 samples each
+(305), and the checkerboard, whose 58 minutes on one thread are a floor
+for the whole run. Each run carries the extracted array at 0.25 ns steps,
+which the latches need (design notes 4.2); the window benches keep a tight
+truncation-error tolerance because steps of up to 1 ns moved their margins
+by 50 ps (the benches' comments). Six runs at a time is the most that fits:
+a macro run holds 3.4 GB and a window run 2.2 GB (measured as resident
+size with the extracted array), so six macro runs take about 20 GB of the
+machine's 23.5, and a seventh would leave none.
 
 ## 4. Using it
 
 Two tools come from the machine, not from this repository: the kit under
-`$PDK_ROOT` (sky130A) with ngspice and Yosys, and `signoff`, the sign-off
-command that judges every row of the specification. Only a run whose last
-line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
-that failed is on the open list, signoff/pending, which CI prints.
+`$PDK_ROOT` (sky130A) with ngspice, Yosys, Magic, Netgen and KLayout's
+Python module (`$PYTHON_EXE`), and `signoff`, the sign-off command that
+judges every row of the specification, draws nothing and is not part of
+this repository. Only a run whose last line reads SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed is on the open list,
+signoff/pending, which CI prints.
 
     make sim          # the checkerboard at typical, the macro's main job
     bash .ci/run      # builds from source, runs the tests and the whole sign-off
 
 `make test` runs the project's own tests (pytest; numpy, scipy and pytest
-are in requirements.txt). `make all` synthesises the sequencer and writes
-the bench stimuli into build/. While designing, one bench at one corner runs
-with `signoff sim signoff/ottram.toml BENCH --corner tt`, and `make blocks
-CORNER=ss` prints every figure of the five block benches (sequencer, column
-I/O, sense, row decoder, column driver) and of the sense latch's switching
-point (latch_switch) through benches/blocks.toml, a configuration for
-`signoff sim` alone that CI does not run.
+are in requirements.txt). `make all` synthesises the sequencer, writes the
+bench stimuli, draws the array into build/gds/ and extracts it into
+build/extracted/ (`signoff extract`, then scripts/reduce_coupling.py, which
+grounds couplings under 3% of both nets' wiring; design notes 6.1).
+`make pictures` redraws the two layout plots of doc/. While designing, one
+bench at one corner runs with `signoff sim signoff/ottram.toml BENCH
+--corner tt`, and `make blocks CORNER=ss` prints every figure of the five
+block benches (sequencer, column I/O, sense, row decoder, column driver)
+and of the sense latch's switching point (latch_switch) through
+benches/blocks.toml, a configuration for `signoff sim` alone that CI does
+not run. `signoff run signoff/array.toml` signs off the drawn array alone:
+DRC, LVS and its hold leakage.
 
 ## 5. Files
 
@@ -202,8 +233,9 @@ The repository is laid out as follows.
 |---|---|
 | spice/ | one block a file: sedf10t, array16x16 and wires (generated), colio, sense, rowdec, coldrv, the macro top ottram |
 | rtl/ | the sequencer |
-| benches/ | one ngspice deck a bench; fixture.spice holds the macro with its kit input buffers and capture flops; blocks.toml runs the block benches |
-| scripts/ | generators of the array, wire loads, write and read-window benches, vectors and stimuli; sequencer synthesis and netlist |
-| tests/cases/ | the vector files of the macro benches (generated by scripts/patterns.py) |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
-| doc/ | design review and design notes |
+| layout/ | array16x16.py, the klayout.db script that draws the cell and the array |
+| benches/ | one ngspice deck a bench; fixture.spice holds the macro with its kit input buffers and capture flops; extracted_loads.py runs a bench with the line loads read from the extracted array; blocks.toml runs the block benches |
+| scripts/ | generators of the array, wire loads, write, window and array-hold benches, vectors and stimuli; sequencer synthesis and netlist; coupling reduction of the extraction |
+| tests/ | the project's tests; cases/ holds the vector files of the macro benches (generated by scripts/patterns.py), faults/ the planted faults |
+| signoff/ | the sign-off configurations (macro and array), the locked limits and the open list |
+| doc/ | design review, design notes, the layout plots |
