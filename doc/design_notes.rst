@@ -364,6 +364,36 @@ coldrv takes its second stage's gate from D0 instead of D0_B, so D0_T
 follows D0_B, no WLB line of columns 0 to 3 falls in a write of 1, and the
 write bench's Q never reaches 90% (tests/faults/coldrv_data_gate.patch).
 
+4.4 Window rows judged at tt alone
+----------------------------------
+*Failed.* The read_window and write_window rows were meant to hold 30
+samples at every corner, but the first whole sign-off run with them gave
+30 values each, all at tt.
+
+*Cause.* signoff runs a row with samples at the typical corner unless the
+row names its corners.
+
+*Fix.* Each of the seven window rows names all five corners. The CI run
+then gave 150 values a row, all met (the README's results).
+
+4.5 Whole run over its time target
+----------------------------------
+*Failed.* With the window rows at every corner, the whole CI run took 109
+minutes against the 75 aimed at (about 630 CPU minutes on six runs at a
+time).
+
+*Cause.* Simulated work: the pattern at six corners and supplies
+(216 CPU minutes), the two window benches over 150 samples each (305) and
+the checkerboard (58 on one thread). Memory caps the run at six at once
+(3.4 GB a macro run, 2.2 GB a window run, of 23.5 GB).
+
+*Fix, in part.* The window benches print at their 0.25 ns step cap
+instead of every 20 or 50 ps: the same figures in a sample at tt, 10 to
+12% less time. Steps of up to 1 ns were tried and dropped: they moved the
+setup margin by 50 ps at ff (sample 3, loads x 1.2) and the write-1 margin
+by 48 ps at tt (sample 1). The target stays missed; the README's time
+table gives each bench's time and budget.
+
 5. Supply current
 =================
 
