@@ -96,3 +96,14 @@ pictures: layout
 
 clean:
 	rm -rf $(SEQ) $(STIM) build/gds
+
+# sequencer through the stock OpenROAD flow
+# Each run empties build/flow first; the picture is committed.
+.PHONY: flow flow_picture
+FLOW_GDS = build/flow/results/sky130hd/ottram_seq/base/6_final.gds
+
+flow: | pdk_root
+	$(PYTHON) flow/run_flow.py
+
+flow_picture: flow
+	$(KLAYOUT_PYTHON) flow/layout_picture.py $(FLOW_GDS) doc/seq_layout.png 600

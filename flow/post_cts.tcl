@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# post_cts.tcl  timing repair on the built clock tree
+# ----------------------------------------------------------------------------
+# The flow drops SDC_FILE before this step, so the constraints come in
+# under SEQUENCER_SDC.
+
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
