@@ -11,12 +11,16 @@ set ::clock_tree_built 1
 read_sdc $::env(SEQUENCER_SDC)
 read_spef $::env(ROUTED_SPEF)
 
-# unconstrained or untimed endpoints would hide paths
-check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops
+# unconstrained endpoints, unclocked registers and loops would hide paths
+if { ![check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops] } {
+  error "check_setup found an unconstrained endpoint, an unclocked register or a loop"
+}
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap}
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap}
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+set electrical [expr { [sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
+                         + [sta::max_fanout_violation_count] }]
 
 # kept cells
 set kept_masters {
@@ -85,6 +89,7 @@ puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]
 puts "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 puts "setup_tns_ns = [format %.4f [sta::time_sta_ui [sta::total_negative_slack_cmd max]]]"
 puts "kept_cells = $kept"
+puts "electrical_violations = $electrical"
 puts "core_area_um2 = [format %.2f [box_area [$block getCoreArea] $units]]"
 puts "die_area_um2 = [format %.2f [box_area [$block getDieArea] $units]]"
 puts "cell_area_um2 = [format %.2f $cell_area]"

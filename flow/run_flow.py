@@ -32,7 +32,7 @@ CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v35.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v65.lib",
 }
-CORNER_FIGURES = ("setup_slack_ns", "hold_slack_ns", "kept_cells")
+CORNER_FIGURES = ("setup_slack_ns", "hold_slack_ns", "kept_cells", "electrical_violations")
 AREA_FIGURES = ("core_area_um2", "die_area_um2", "cell_area_um2", "cell_count")
 FIGURE = re.compile(r"^(\w+) = (-?[0-9]+(?:\.[0-9]+)?)$")
 KEPT_CELLS = 42
@@ -129,6 +129,8 @@ def main():
         found = figures(log, CORNER_FIGURES + AREA_FIGURES)
         if found["kept_cells"] != KEPT_CELLS:
             raise FlowError(f"{log}: {found['kept_cells']:.0f} kept cells, {KEPT_CELLS} expected")
+        if found["electrical_violations"] != 0:
+            raise FlowError(f"{log}: {found['electrical_violations']:.0f} slew, load or fanout violations")
         out[f"setup_slack_{corner}_ns"] = found["setup_slack_ns"]
         out[f"hold_slack_{corner}_ns"] = found["hold_slack_ns"]
         for name in AREA_FIGURES:
