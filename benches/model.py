@@ -37,6 +37,8 @@ WRITE_SAMPLES = 16
 TRIP_STEP = 0.005
 READ_STEP = 0.05
 READ_FLOOR = 0.3
+# A bitline is precharged a little above VDD: WL's rise couples it up.
+READ_CEILING = 1.1
 KIT = "sky130_fd_sc_hd"
 
 # sequencer bench timing
@@ -53,7 +55,7 @@ MACRO_ROW = 6
 READ_STIMULUS = ROOT / "build" / "stim" / "read.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
-WINDOWED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s+from=")
+WINDOWED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s+(from|targ)=")
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -102,7 +104,7 @@ class Simulator:
             values = extracted_loads.figures(log)
         except extracted_loads.LoadError as error:
             raise BenchError(f"{name}: {error}") from None
-        # measures printed with their window, as integ prints them
+        # measures printed with their window or edges, as integ and trig/targ print them
         for line in log.splitlines():
             match = WINDOWED.match(line)
             if match and match.group(1) not in values:
@@ -182,7 +184,7 @@ def read_deck(supplies, count):
     for supply in supplies:
         low = round(READ_FLOOR * supply, 3)
         lines += [f"alter vdd dc = {supply}", f"alter vbench dc = {supply}",
-                  f"dc vbl {low} {supply} {READ_STEP}",
+                  f"dc vbl {low} {round(READ_CEILING * supply, 3)} {READ_STEP}",
                   f"wrdata read_{tag(supply)}.txt "
                   + " ".join(f"i(vm{k})" for k in range(count)) + " v(vvss0)"]
     lines.append(".endc")
@@ -557,7 +559,7 @@ def run(environment):
     trips = {s: float(nominal[s]["v_trip"][0]) for s in SUPPLIES}
     noise = noise_figures(sim, SUPPLIES, trips)
 
-    out = {"model.c_bl_wire_ff": loads["BL"], "model.mismatch_seed": sim.seed}
+    out = {"c_bl_wire_ff": loads["BL"], "mismatch_seed": sim.seed}
     summary = {}
     for supply in SUPPLIES:
         name = tag(supply)
@@ -588,13 +590,13 @@ def run(environment):
         p_write1 = model.failure_probability(one)
         p_fail = model.bit_failure([p_read, p_write0, p_write1])
 
-        out[f"model.t_access_{name}_ns"] = t_access * 1e9
-        out[f"model.p_fail_{name}"] = p_fail
-        out[f"model.read_margin_{name}_ns"] = read.mean() * 1e9
-        out[f"model.read_sigma_{name}_ns"] = read.std(ddof=1) * 1e9
-        out[f"model.write0_margin_{name}_ns"] = zero.mean() * 1e9
-        out[f"model.write1_margin_{name}_ns"] = one.mean() * 1e9
-        out[f"model.sense_noise_estimate_{name}_uv"] = noise[supply] * 1e6
+        out[f"t_access_{name}_ns"] = t_access * 1e9
+        out[f"p_fail_{name}"] = p_fail
+        out[f"read_margin_{name}_ns"] = read.mean() * 1e9
+        out[f"read_sigma_{name}_ns"] = read.std(ddof=1) * 1e9
+        out[f"write0_margin_{name}_ns"] = zero.mean() * 1e9
+        out[f"write1_margin_{name}_ns"] = one.mean() * 1e9
+        out[f"sense_noise_estimate_{name}_uv"] = noise[supply] * 1e6
         summary[supply] = {
             "t_clk_to_wl": timing["wl_open"], "t_bl": float(t_bl),
             "t_sense": sense["t_sense"], "t_out": sense["t_out"],
@@ -605,21 +607,21 @@ def run(environment):
 
     transistor, _ = macro_access(sim, vdd)
     here = summary[vdd]
-    t_model = out[f"model.t_access_{tag(vdd)}_ns"] * 1e-9
-    out["model.t_access_ns"] = t_model * 1e9
-    out["model.t_access_transistor_ns"] = transistor * 1e9
-    out["model.t_access_err_pct"] = model.error_pct(t_model, transistor)
-    out["model.t_clk_to_wl_ns"] = here["t_clk_to_wl"] * 1e9
-    out["model.t_bl_ns"] = here["t_bl"] * 1e9
-    out["model.t_bl_block_ns"] = here["t_bl_block"] * 1e9
-    out["model.t_sense_ns"] = here["t_sense"] * 1e9
-    out["model.t_out_ns"] = here["t_out"] * 1e9
-    out["model.c_bl_ff"] = here["c_bl"] * 1e15
-    out["model.i_read_ua"] = here["i_read"] * 1e6
-    out["model.v_pre_v"] = here["v_pre"]
-    out["model.v_trip_v"] = here["v_trip"]
-    out["model.vvss_drop_mv"] = here["vvss_drop"] * 1e3
-    out["model.sense_noise_estimate_uv"] = out[f"model.sense_noise_estimate_{tag(vdd)}_uv"]
+    t_model = out[f"t_access_{tag(vdd)}_ns"] * 1e-9
+    out["t_access_ns"] = t_model * 1e9
+    out["t_access_transistor_ns"] = transistor * 1e9
+    out["t_access_err_pct"] = model.error_pct(t_model, transistor)
+    out["t_clk_to_wl_ns"] = here["t_clk_to_wl"] * 1e9
+    out["t_bl_ns"] = here["t_bl"] * 1e9
+    out["t_bl_block_ns"] = here["t_bl_block"] * 1e9
+    out["t_sense_ns"] = here["t_sense"] * 1e9
+    out["t_out_ns"] = here["t_out"] * 1e9
+    out["c_bl_ff"] = here["c_bl"] * 1e15
+    out["i_read_ua"] = here["i_read"] * 1e6
+    out["v_pre_v"] = here["v_pre"]
+    out["v_trip_v"] = here["v_trip"]
+    out["vvss_drop_mv"] = here["vvss_drop"] * 1e3
+    out["sense_noise_estimate_uv"] = out[f"sense_noise_estimate_{tag(vdd)}_uv"]
     return out
 
 
