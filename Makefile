@@ -107,3 +107,11 @@ flow: | pdk_root
 
 flow_picture: flow
 	$(KLAYOUT_PYTHON) flow/layout_picture.py $(FLOW_GDS) doc/seq_layout.png 600
+
+# datasheet curves from the folder of one run that holds the model bench at
+# its five corners and the rsnm bench at tt and sf (a whole sign-off run, or
+# signoff sim runs gathered under one spec/ folder); the PNGs are committed.
+.PHONY: curves
+RUN ?= build/signoff/ottram
+curves:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc

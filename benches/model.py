@@ -218,19 +218,16 @@ def dc_figures(sim, supplies, count, mismatch):
 # timing of the sequencer and decoder
 # ============================================================================
 
-def sequencer_inputs(vdd, clock, write):
-    """Kit-buffered inputs of one access of row 6, word 0, at clock (ns);
-    a write carries 0 on bit 0 and 1 on bits 1 to 3."""
+def sequencer_inputs(vdd, clock):
+    """Kit-buffered inputs of one read of row 6, word 0, at clock (ns)."""
     lines = [f"vclk stim_clk 0 {pwl([(0, 0), (clock, 0), (clock + 0.1, vdd)])}",
              f"vrst_n stim_rst_n 0 {pwl([(0, 0), (RESET_NS, 0), (RESET_NS + 0.1, vdd)])}",
              "vaddr0 stim_addr0 0 0",
              f"vaddr1 stim_addr1 0 {pwl([(0, 0), (2, 0), (2.1, vdd)])}",
              f"vaddr2 stim_addr2 0 {pwl([(0, 0), (2, 0), (2.1, vdd)])}",
              "vaddr3 stim_addr3 0 0", "vwsel0 stim_wsel0 0 0", "vwsel1 stim_wsel1 0 0",
-             f"vwe stim_we 0 {pwl([(0, 0), (2, 0), (2.1, vdd)]) if write else 0}",
-             "vdin0 stim_din0 0 0"]
-    for bit in (1, 2, 3):
-        lines.append(f"vdin{bit} stim_din{bit} 0 {pwl([(0, 0), (2, 0), (2.1, vdd)]) if write else 0}")
+             "vwe stim_we 0 0"]
+    lines += [f"vdin{bit} stim_din{bit} 0 0" for bit in range(4)]
     return lines
 
 
@@ -238,12 +235,12 @@ PORTS = ("clk", "rst_n", "addr0", "addr1", "addr2", "addr3", "wsel0", "wsel1", "
          "din0", "din1", "din2", "din3")
 
 
-def timing_deck(vdd, loads, write):
-    """One access of row 6, word 0, through the kit input buffers, the
+def timing_deck(vdd, loads):
+    """One read of row 6, word 0, through the kit input buffers, the
     sequencer, rowdec, coldrv, 16 colio and the four sense blocks; row 6
     carries its 16 cells, all storing 1, so no bitline falls in a read."""
     clock = SEQUENCER_CLOCK_NS
-    lines = [f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"] + sequencer_inputs(vdd, clock, write)
+    lines = [f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"] + sequencer_inputs(vdd, clock)
     lines += [buffer(f"b{port}", f"stim_{port}", f"in_{port}") for port in PORTS]
     lines.append("xseq " + " ".join(f"in_{port}" for port in PORTS)
                  + " a0 a1 a2 a3 sel0 sel1 sel2 sel3 d0 d1 d2 d3 wlen vlow wena wenb"
@@ -274,30 +271,21 @@ def timing_deck(vdd, loads, write):
     half = vdd / 2
     lines += [".option klu bypass=0",
               f".tran 0.25n {clock + SEQUENCER_SPAN_NS[vdd]}n 0 0.25n",
-              ".save v(in_clk) v(wl6) v(sae) v(wena) v(wenb) v(bl0)",
+              ".save v(in_clk) v(wl6) v(sae) v(bl0)",
               f".meas tran clk when v(in_clk)={half} rise=1",
               f".meas tran wl_open  when v(wl6)={half} rise=1",
-              f".meas tran wl_close when v(wl6)={half} fall=1"]
-    if write:
-        lines += [f".meas tran wena_open  when v(wena)={half} rise=1",
-                  f".meas tran wena_close when v(wena)={half} fall=1",
-                  f".meas tran wenb_open  when v(wenb)={half} rise=1",
-                  f".meas tran wenb_close when v(wenb)={half} fall=1"]
-    else:
-        lines += [f".meas tran sae_open   when v(sae)={half} rise=1",
-                  f".meas tran sae_close  when v(sae)={half} fall=1",
-                  f".meas tran v_pre find v(bl0) when v(wl6)={half} rise=1"]
+              f".meas tran wl_close when v(wl6)={half} fall=1",
+              f".meas tran sae_open   when v(sae)={half} rise=1",
+              f".meas tran sae_close  when v(sae)={half} fall=1",
+              f".meas tran v_pre find v(bl0) when v(wl6)={half} rise=1"]
     return "\n".join(lines)
 
 
-def timing_figures(sim, vdd, loads, write):
-    kind = "write" if write else "read"
-    name = f"timing_{kind}_{tag(vdd)}"
-    keys = ("clk", "wl_open", "wl_close") + (
-        ("wena_open", "wena_close", "wenb_open", "wenb_close") if write
-        else ("sae_open", "sae_close", "v_pre"))
-    values = sim.run(name, f"ottram model sequencer and decoder, {kind} at {vdd} V",
-                     timing_deck(vdd, loads, write), expect=keys)
+def timing_figures(sim, vdd, loads):
+    name = f"timing_read_{tag(vdd)}"
+    keys = ("clk", "wl_open", "wl_close", "sae_open", "sae_close", "v_pre")
+    values = sim.run(name, f"ottram model sequencer and decoder, read at {vdd} V",
+                     timing_deck(vdd, loads), expect=keys)
     clock = values.pop("clk")
     return {key: (value if key == "v_pre" else value - clock) for key, value in values.items()}
 
@@ -563,7 +551,7 @@ def run(environment):
     summary = {}
     for supply in SUPPLIES:
         name = tag(supply)
-        timing = timing_figures(sim, supply, loads, write=False)
+        timing = timing_figures(sim, supply, loads)
         windows = model.write_windows(timing["sae_open"], timing["sae_close"])
         v_pre, v_trip = timing["v_pre"], trips[supply]
         sense = sense_figures(sim, supply, v_trip, v_pre, loads)

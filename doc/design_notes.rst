@@ -59,7 +59,7 @@ power gate and the pull-up in series; a long pull-up starves it.
 ideal line ramps.
 
 1.4 Line driver pull-up and the half-select drop
------------------------------------------------
+------------------------------------------------
 *Found.* Note 1.1 found that a slower WLA edge made the column half-select
 drop larger, while coldrv keeps its line pull-up weak (2/0.25) so that the
 power gate still conducts as the access device turns on. Both were run
@@ -324,7 +324,7 @@ solves the operating point, because it must start from a DC hold state (X at
 its leakage level).
 
 4.2 Read zeros lost in long time steps
--------------------------------------
+--------------------------------------
 *Failed.* The first whole sign-off run gave 8 bit errors in the pattern at
 ss and 10 at sf, every one a stored 0 read as a 1. In a shortened pattern
 at ss, DOUT showed the right value, and then the sense latch node dropped
@@ -347,7 +347,7 @@ right, at 20% more run time; a tighter truncation-error tolerance
 slower.
 
 4.3 A planted cell fault that the extraction refuses
----------------------------------------------------
+----------------------------------------------------
 *Failed.* The first planted circuit fault wired the Q-side power gate of
 spice/sedf10t.spice to WLB. With the extracted array in the macro, the
 fault's run of write_time_1 gave no value in any of its 30 samples:
@@ -528,25 +528,25 @@ supply and temperature that the specification's corners leave out, with
 50 fF loads). No block stopped working and no figure missed a row of the
 specification.
 
-==========================================  ========  ==========  ===========
-figure                                      ss 70 C   ff 1.35 V   ff 1.35 V
-                                                      0 C         70 C
-==========================================  ========  ==========  ===========
-seq: precharge window, PRE_B low, ns        1.88      1.50        1.23
-seq: smallest ordering margin, ns           1.23      0.94        0.78
-seq: precharge off to WLEN rise, ns         1.52      1.13        0.95
-seq: quiet-line peak, % of VDD              0.07      0.11        0.12
-colio: bitline precharged to 90%, ns        1.02      0.79        0.68
-colio: bitline peak in a write, mV          71        65          73
-sense: WL to DOUT, read of 0, ns            1.62      0.92        0.86
-sense: DOUT to SAE close, ns                2.04      2.73        2.77
-sense: read of 1, margin to the trip, mV    578       616         563
-rowdec: VVSS drop in a read, mV             73        72          98
-rowdec: WL rise, ns                         0.91      0.68        0.63
-coldrv: write 0 / write 1, ns               1.87/1.78 1.58/1.49   1.31/1.24
-coldrv: half-select dip on WLA, % of VDD    5.07      4.71        4.73
-cell: read SNM, worst of 30 samples, mV     548       517         543
-==========================================  ========  ==========  ===========
+==========================================  ==========  ==========  ===========
+figure                                      ss 70 C     ff 1.35 V   ff 1.35 V
+                                                        0 C         70 C
+==========================================  ==========  ==========  ===========
+seq: precharge window, PRE_B low, ns        1.88        1.50        1.23
+seq: smallest ordering margin, ns           1.23        0.94        0.78
+seq: precharge off to WLEN rise, ns         1.52        1.13        0.95
+seq: quiet-line peak, % of VDD              0.07        0.11        0.12
+colio: bitline precharged to 90%, ns        1.02        0.79        0.68
+colio: bitline peak in a write, mV          71          65          73
+sense: WL to DOUT, read of 0, ns            1.62        0.92        0.86
+sense: DOUT to SAE close, ns                2.04        2.73        2.77
+sense: read of 1, margin to the trip, mV    578         616         563
+rowdec: VVSS drop in a read, mV             73          72          98
+rowdec: WL rise, ns                         0.91        0.68        0.63
+coldrv: write 0 / write 1, ns               1.87/1.78   1.58/1.49   1.31/1.24
+coldrv: half-select dip on WLA, % of VDD    5.07        4.71        4.73
+cell: read SNM, worst of 30 samples, mV     548         517         543
+==========================================  ==========  ==========  ===========
 
 The smallest ordering margin is that of VLOW open to WENA open at all
 three crossings. Against ff at its own 1.65 V and 70 C, the crossings are
@@ -570,3 +570,97 @@ read_window_hold, mV                    569 (sample 20)     466 (sample 8)
 write_window_0, ns                      0.25 (sample 1)     1.93 (sample 1)
 write_window_1, ns                      0.28 (sample 1)     1.95 (sample 3)
 ======================================  ==================  ==================
+
+8. Sequencer logic and flow
+===========================
+
+8.1 Kept cells left without supplies in the flow
+------------------------------------------------
+*Failed.* In the first run of the stock OpenROAD flow, the 42 delay cells,
+window gates and drivers that the sequencer instantiates by name were
+placed and routed with their supply pins unconnected.
+
+*Cause.* The cells are marked do-not-touch, so that the flow neither
+resizes nor buffers them, and OpenROAD's global connection skips
+do-not-touch instances (warning ODB-0383).
+
+*Fix.* The flow's hook before the floorplan (flow/keep_cells.tcl) connects
+their supply pins by the platform's own rules first, then marks them. The
+flow script fails when a kept cell is missing, has changed type or is off
+the supply nets.
+
+8.2 Clock-to-output budget of the input flops
+---------------------------------------------
+*Failed.* The architecture's budget for read access (section 4) gives the
+clock to Q of the input flops 1.5 ns at ss, and the routed sequencer could
+not meet it: the kit's dfrtp_1 alone takes 1.7 to 2.0 ns at its slow
+Liberty corner (ss, -40 C, 1.35 V).
+
+*Cause.* The budget predates the choice of kit flops; the kit's slowest
+corner is colder and slower than the specification's ss.
+
+*Fix.* The flow's constraints give A, SEL and D 4.5 ns from the clock, what
+the 12 ns limit leaves once the budgets of decode and line (2.5), bitline
+(2.5), sense and latch (1.5) and the output (1.0) are taken. The routed
+setup slack at the slow corner is 1.37 ns, and the transistor read access,
+which includes the flops, is 10.71 ns at ss against the 12 ns limit.
+
+9. Model
+========
+
+9.1 Bitline above VDD when WL rises
+-----------------------------------
+*Failed.* The first cut of the model bench swept the read current with BL
+from 0.3 of VDD up to VDD, which does not reach the level the bitline
+starts from, so the read current over the bitline's swing could not be
+taken.
+
+*Cause.* The bitline is precharged to VDD and floats; WL's rise couples it
+up through the cell's read device, so BL stands above VDD when WL crosses
+50% (1.549 V at tt and 1.5 V, 1.378 V at ss and 1.35 V, in the model
+bench's sequencer deck). The read current over the swing from that level
+down to the trip point was then not simulated.
+
+*Fix.* The sweep runs to 1.1 of VDD. The model refuses a sweep that does
+not cover the swing rather than extrapolate (tests/test_model.py).
+
+9.2 Bitline term shorter than the bitline's time
+------------------------------------------------
+*Open.* The model's bitline term, C_BL (V_pre - V_trip) / I_read, is 31 to
+46% shorter than the bitline's time from WL at 50% to the trip point in
+the model bench's own sense transient (0.194 against 0.293 ns at tt, 0.303
+against 0.511 ns at ss; sim runs of the model bench).
+
+*Cause.* The term takes the cell's full read current from WL's 50% point,
+while WL is still rising and VVSS still falling from VDD.
+
+*State.* The term is 2.5 to 4.2% of the access, so the access agrees
+within 5.5% at every corner (datasheet section 6.2). A model for a longer
+bitline needs WL's rise, and the VVSS driver's settling, in that term.
+
+9.3 Second circuit fault caught by the transistor row
+-----------------------------------------------------
+*Result.* The planted sense fault (tests/faults/sense_pullup_series.patch,
+the skewed inverter's three PMOS fingers in series) moves the model's
+sense term at ss from 0.85 to 2.41 ns and its read access from 10.27 to
+12.11 ns, and the extracted macro's from 10.71 to 12.55 ns (sim run of the
+model bench at ss on a patched copy). The model still agrees, within
+3.5%, so its own row cannot catch the fault; the read access row, whose
+figure the model predicts, does (12.55 ns against 12 at ss), and the
+fault is planted on that row.
+
+9.4 Write margins of the model below the transistors'
+-----------------------------------------------------
+*Open.* At tt and 1.65 V the model's mean write-0 margin is 0.142 ns and
+its bit-failure probability 8.2e-11; the write_window bench there (30
+samples, schematic with extracted line loads) gives 0.347 ns at worst and
+0.432 ns on average, every sample written and held.
+
+*Cause.* The model's write deck places WENA and WENB on the tap period
+that the read's SAE window shows, with ideal edges through kit buffers;
+the sequencer's own window gates close later.
+
+*State.* The model's failure probability is an upper bound where the
+write sets it (datasheet section 6.3); the transistor rows hold the
+write.
+

@@ -1,0 +1,771 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  Ottram 256-bit SRAM macro datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================
+Ottram 256-bit SRAM macro, SKY130
+==========================================
+
+1. Description
+==============
+
+Ottram is a 256-bit (64 words of 4 bits) bit-interleaved SRAM macro on the
+SKY130 process, built from the single-ended, read-decoupled SEDF10T cell
+with data-aware write assist ("A data-aware write-assist 10T SRAM cell with
+bit-interleaving capability"). It runs from one supply of 1.35 to 1.65 V,
+0 to 70 C, at 20 MHz, and serves as the always-on data memory of a
+battery-powered sensor chip.
+
+Every analog block is a hand-written SPICE subcircuit on the kit's
+nfet_01v8 and pfet_01v8. The access sequencer is SystemVerilog, synthesised
+to sky130_fd_sc_hd and simulated as the kit's transistor cells inside the
+macro, so every window of an access comes from real gate delays. Each word
+is written in two phases inside one access: WLA writes the zeros while
+every other row's virtual ground (VVSS) is held low, then WLB writes the
+ones. Column half-select is therefore safe, and the four words of a row are
+interleaved bit by bit.
+
+Each figure in this datasheet carries one of three tags.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Tag
+     - Meaning
+   * - extracted
+     - transistor simulation with the drawn 16 x 16 array's Magic extraction,
+       the periphery on its schematic with the estimated runs from the
+       array's edge (spice/wires.spice)
+   * - schematic
+     - transistor simulation of the schematic cell; where a bench lumps its
+       lines, their loads are read from the extraction (named so); for the
+       sequencer, its RTL or its synthesised gate netlist
+   * - extracted (flow)
+     - the sequencer's routed layout from the OpenROAD flow, timed with its
+       extracted wire parasitics
+   * - model
+     - the numpy and scipy model of section 6, with its parameters from block
+       simulations made in the same run
+
+2. Block diagram
+================
+
+The macro is made of six blocks.
+
+::
+
+    CLK RST_N ADDR[3:0] WSEL[1:0] WE DIN[3:0]
+      |    |      |         |      |     |
+    +-v----v------v---------v------v-----v--------------+
+    | ottram_seq: input flops, start/write flops,       |
+    | ten clkdlybuf4s50 taps, one kit gate a window     |
+    +--+------+------+-------+------+------+----+----+--+
+      A[3:0] WLEN  VLOW  SEL[3:0] D[3:0] WENA/WENB |    |
+       |      |      |      |      |      |   WPD[3:0] PRE_B[3:0] SAE
+    +--v------v------v-+  +-v------v------v-+    |    |    |
+    | rowdec           |  | coldrv          |    |    |    |
+    | WL, VVSS per row |  | WLA = WENA.SEL.~D|   |    |    |
+    |                  |  | WLB = WENB.SEL.D |   |    |    |
+    +--+---------+-----+  +--+---------+----+    |    |    |
+     WL[15:0] VVSS[15:0]  WLA[15:0] WLB[15:0]    |    |    |
+       |         |           |         |      +--v----v--+ |
+    +--v---------v-----------v---------v--+   | colio x16| |
+    | array16x16: 256 sedf10t, VDDA/VSSA  |<->| pull-down| |
+    | column 4b+w = bit b of word w       |   | precharge| |
+    +------------------+------------------+   +----------+ |
+                       | BL[15:0]                          |
+    +------------------v-----------------------------------v-+
+    | sense x4: skewed inverter a BL, 4:1 mux, latch, buffer | -> DOUT[3:0]
+    +--------------------------------------------------------+
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Block
+     - Source
+     - Function
+   * - ottram_seq
+     - rtl/ottram_seq.sv
+     - input registers, self-resetting start and write flops, a chain of ten
+       kit delay taps, one kit gate a window
+   * - rowdec
+     - spice/rowdec.spice
+     - 2-to-4 predecoders, final decode gated by WLEN, WL drivers, one VVSS
+       driver a row (low for the accessed row, low for every row under VLOW)
+   * - coldrv
+     - spice/coldrv.spice
+     - data-aware write lines, WLA = WENA.SEL.~D and WLB = WENB.SEL.D
+   * - array16x16
+     - layout/array16x16.py
+     - 16 rows of 16 SEDF10T cells, drawn, its own supply VDDA and VSSA
+   * - colio
+     - spice/colio.spice
+     - one a column: bitline precharge PMOS and pull-down NMOS
+   * - sense
+     - spice/sense.spice
+     - one a bit: four skewed inverters, a 4:1 transmission-gate mux, a latch
+       transparent while SAE is high, the output buffer
+
+3. Ports
+========
+
+The macro's ports are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - an access starts on the rising edge; stopped low for hold
+   * - RST_N
+     - in
+     - asynchronous reset of the sequencer, low clears every window
+   * - ADDR[3:0]
+     - in
+     - row
+   * - WSEL[1:0]
+     - in
+     - word of the row
+   * - WE
+     - in
+     - 1 for a write, 0 for a read
+   * - DIN[3:0]
+     - in
+     - write data
+   * - DOUT[3:0]
+     - out
+     - read data, valid before the next rising edge and held until the next
+       read
+   * - VDD, VSS
+     - supply
+     - periphery and sequencer
+   * - VDDA, VSSA
+     - supply
+     - the array alone, tied to VDD and VSS on the chip
+
+4. Operation
+============
+
+4.1 Access
+----------
+
+ADDR, WSEL, WE and DIN are registered on the rising edge of CLK, which also
+sets the start flop. Every window of the access then opens and closes on a
+rising tap of the sequencer's delay chain, and tap 10 clears the start and
+write flops, so an access never lasts longer than the chain, whatever the
+clock's high time. A tap is about 0.75 ns at tt, 1.6 ns at ss and 0.45 ns
+at ff. Between accesses every bitline is held low (WPD high), the
+precharge is off, every VVSS is high and the sense latch holds the last
+read.
+
+A read precharges the four bitlines of its word from the start to tap 2,
+lets them float, opens WL from tap 3 to tap 8 and the sense latch (SAE)
+from tap 3 to tap 7, and pulls the word's bitlines low again at tap 10. A
+stored 0 turns the cell's read buffer on and discharges BL through the
+row's VVSS driver; the skewed inverter, whose trip point sits high, turns
+that fall into a rising output, which the mux passes to the latch.
+
+A write keeps every bitline low. VLOW pulls every VVSS low from tap 0 to
+tap 5, WENA writes the zeros of the word from tap 1 to tap 4 while no
+half-selected cell can carry a read current, and WENB writes the ones from
+tap 6 to tap 9 with the other rows' VVSS back high. WL is open from tap 1
+to tap 10.
+
+4.2 Timing diagram
+------------------
+
+The windows of one write and one read, in taps of the delay chain from the
+start flop's rise, are drawn below (PRE_B and WPD are active low).
+
+::
+
+   tap         0    1    2    3    4    5    6    7    8    9    10
+   write
+   VLOW   _____/""""""""""""""""""""""""\_____________________________   tap 0 to 5
+   WENA   __________/""""""""""""""\__________________________________   tap 1 to 4
+   WENB   ___________________________________/""""""""""""""\_________   tap 6 to 9
+   WLEN   __________/""""""""""""""""""""""""""""""""""""""""""""\____   tap 1 to 10
+   PRE_B  """"""""""""""""""""""""""""""""""""""""""""""""""""""""""""   precharge off
+   WPD    """"""""""""""""""""""""""""""""""""""""""""""""""""""""""""   every bitline held low
+   read
+   PRE_B  """""\_________/""""""""""""""""""""""""""""""""""""""""""""   read word: precharge 0 to 2
+   WPD    """""\_________________________________________________/""""   read word: pull-down off 0 to 10
+   WLEN   ____________________/""""""""""""""""""""""""\______________   tap 3 to 8
+   SAE    ____________________/"""""""""""""""""""\___________________   tap 3 to 7
+
+Five orderings must hold at every corner, and each is a row of section 5.2:
+the read word's precharge is off before WL rises, every other row's VVSS is
+back above 90% before WLB rises, WLB falls before WL, SAE closes the latch
+before WL falls, and WL of a read falls before its bitlines are pulled low.
+
+4.3 Hold and reset
+------------------
+
+Hold is the clock stopped low with RST_N high: every WL, WLA and WLB is
+low, every VVSS high and every bitline low, so the array draws only its
+leakage. RST_N low clears the sequencer's registers and the start and
+write flops at once, which closes every window.
+
+5. Electrical characteristics
+=============================
+
+The rows below are every row of the Ottram specification and the
+project's own rows, each with its limit, its value, its corner, the run
+that made it and its tag (section 1). Corners are those of the
+specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
+0 C and fs 1.35 V 70 C. Two runs made the figures:
+
+* CI-1224: the whole ``bash .ci/run`` in a fresh clone on 24 December 2026
+  (109 minutes), which ran ``signoff run -j 6 signoff/ottram.toml`` and
+  ``signoff run -j 6 signoff/array.toml``; README section 3 gives its
+  times.
+* sim: ``signoff sim signoff/ottram.toml BENCH --corner C`` of the bench
+  named, on 24 December 2026, from the sources of this revision; signoff
+  prints such a run as "not a sign-off".
+
+5.1 Specification rows
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 27 10 14 14
+
+   * - Parameter
+     - Limit
+     - Value
+     - Corner
+     - Run, bench
+     - Tag
+   * - Checkerboard, 64 words at 20 MHz
+     - 0 bit errors
+     - 0 of 256 bits
+     - tt
+     - CI-1224, checkerboard
+     - extracted
+   * - Pattern, both polarities
+     - 0 bit errors
+     - 0 of 152 bits at each corner
+     - all five
+     - CI-1224, pattern
+     - extracted
+   * - Half-select excursion
+     - at most 10% of VDD
+     - 8.22% worst; tt 7.55, ff 6.84, sf 6.93, fs 5.58
+     - ss worst
+     - CI-1224, half_select
+     - extracted
+   * - Read SNM at 1.35 V, 30 samples
+     - at least 250 mV
+     - 453.9 mV worst (sample 18); tt 529.8, ss 519.6, ff 543.5, fs 578.3
+     - sf worst
+     - CI-1224, rsnm
+     - schematic
+   * - Write time 0, 30 samples
+     - at most 4 ns
+     - 2.56 ns (sample 24)
+     - ss
+     - CI-1224, write
+     - schematic, extracted line loads
+   * - Write time 1, 30 samples
+     - at most 4 ns
+     - 2.47 ns (sample 8)
+     - ss
+     - CI-1224, write
+     - schematic, extracted line loads
+   * - Read access, CLK to DOUT
+     - at most 12 ns
+     - 10.71 ns; VVSS drop 25 mV
+     - ss
+     - CI-1224, read
+     - extracted
+   * - Hold leakage, out of VSSA / 256
+     - at most 3 nA/bit
+     - 0.031 nA/bit; a lone cell 0.032 nA
+     - ff
+     - CI-1224, hold
+     - extracted
+   * - Supply current, writes and reads at 20 MHz
+     - at most 50 uA
+     - 45.1 uA
+     - tt
+     - CI-1224, power
+     - extracted
+   * - Model read access against the transistors
+     - within 15%
+     - 5.47% worst; ss 4.09, ff 1.33, sf 3.83, fs 3.78
+     - tt worst
+     - sim, model
+     - model against extracted
+   * - Sequencer bench (cocotb, RTL)
+     - 0 failures
+     - 0 in 11,435 checks of 210 accesses, 1,630 window edges
+     - none (logic)
+     - sim, seq_bench
+     - schematic (RTL)
+   * - Reset test (Icarus)
+     - 0 unknown outputs
+     - 0 of 50 output bits read
+     - none (logic)
+     - sim, seq_reset
+     - schematic (gate netlist)
+   * - Flow: route violations
+     - 0
+     - 0
+     - one routed layout
+     - sim, flow
+     - extracted (flow)
+   * - Flow: setup and hold slack, 5% derate
+     - at least 0 ns
+     - setup 1.37 ns, hold 2.68 ns
+     - ss_n40C_1v35
+     - sim, flow
+     - extracted (flow)
+   * - Flow: setup and hold slack, 5% derate
+     - at least 0 ns
+     - setup 3.84 ns, hold 0.56 ns
+     - ff_n40C_1v65
+     - sim, flow
+     - extracted (flow)
+   * - Retention voltage (stretch)
+     - at most 0.55 V
+     - 0.35 V worst; tt 0.15, ss 0.30, ff 0.125, fs 0.25
+     - sf worst
+     - CI-1224, drv
+     - schematic
+   * - Pattern at 1.2 V (stretch)
+     - 0 bit errors
+     - 35 of 152 bits wrong (missed; the stretch row gates nothing)
+     - ss at 1.2 V
+     - CI-1224, pattern
+     - extracted
+
+The drawn array alone (CI-1224, ``signoff run signoff/array.toml``,
+SIGNOFF PASS) has zero DRC errors in KLayout and Magic, matches its
+schematic in LVS, and leaks 0.029 nA/bit at ff in hold (array_hold,
+extracted).
+
+5.2 Orderings and windows (the project's own rows)
+--------------------------------------------------
+
+Each margin is taken in the macro or through the sequencer's own windows
+at that corner; the value is the worst corner's, with the others after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 10 10 10
+
+   * - Parameter
+     - Limit
+     - Value, ns unless named
+     - Corner
+     - Run, bench
+     - Tag
+   * - Read precharge off before WL rises
+     - at least 0
+     - 1.06; tt 1.81, ss 3.56, sf 3.23, fs 1.97
+     - ff worst
+     - CI-1224, pattern
+     - extracted
+   * - Other rows' VVSS above 90% before WLB rises
+     - at least 0
+     - 0.36; tt 0.57, ss 1.40, sf 1.47, fs 0.72
+     - ff worst
+     - CI-1224, pattern
+     - extracted
+   * - WLB falls before WL
+     - at least 0
+     - 0.71; tt 1.10, ss 2.41, sf 2.52, fs 1.39
+     - ff worst
+     - CI-1224, pattern
+     - extracted
+   * - SAE closes the latch before WL falls
+     - at least 0
+     - 1.05; tt 1.53, ss 3.19, sf 2.85, fs 1.76
+     - ff worst
+     - CI-1224, pattern
+     - extracted
+   * - WL of a read falls before its bitlines are pulled low
+     - at least 0
+     - 0.36; tt 0.96, ss 2.69, sf 2.64, fs 1.43
+     - ff worst
+     - CI-1224, pattern
+     - extracted
+   * - Read of 0: inverter through 50% before SAE falls, 30 samples
+     - at least 0
+     - 1.00 (sample 28); tt 1.64, ss 4.10, sf 4.05, fs 1.89
+     - ff worst
+     - CI-1224, read_window
+     - schematic, extracted line loads
+   * - Read of 1: inverter below the latch's switching point at SAE close, 30 samples
+     - at least 0 mV
+     - 465 mV (sample 8); tt 519, ss 467, ff 571, sf 468
+     - fs worst
+     - CI-1224, read_window
+     - schematic, extracted line loads
+   * - Both reads captured right, 30 samples
+     - 0 bit errors
+     - 0 in all 150 samples
+     - all five
+     - CI-1224, read_window
+     - schematic, extracted line loads
+   * - Write 0: QB at 90% before WLA falls through 50%, 30 samples
+     - at least 0
+     - 0.28 (sample 1); tt 0.51, ss 1.80, sf 1.08, fs 0.76
+     - ff worst
+     - CI-1224, write_window
+     - schematic, extracted line loads
+   * - Write 1: Q at 90% before WLB falls through 50%, 30 samples
+     - at least 0
+     - 0.31 (sample 1); tt 0.53, ss 1.86, sf 1.18, fs 0.70
+     - ff worst
+     - CI-1224, write_window
+     - schematic, extracted line loads
+   * - Written state held after its cycle and the read after it
+     - 1
+     - 1 in all 150 samples, each write
+     - all five
+     - CI-1224, write_window
+     - schematic, extracted line loads
+
+Below 1.35 V at ss the pattern bench (extracted, sim, ``--at
+vdd=1.25,1.3``) read every bit right at 1.3 V and at 1.25 V, and 35 of 152
+wrong at 1.2 V: the macro works at ss down to 1.25 V at 20 MHz.
+
+6. Model
+========
+
+The model (model/ottram_model.py, numpy and scipy) predicts read access
+and bit-failure probability against supply from 1.2 to 1.65 V. Its bench
+(benches/model.py, the ``model`` command bench of signoff/ottram.toml)
+runs, at one corner, the block simulations that give every parameter,
+then the model, then the extracted macro's read that the model is judged
+against, all in the same run folder. Every figure of this section is
+tagged model unless named otherwise, and comes from the sim runs of the
+model bench at the five corners (section 5).
+
+6.1 Equations
+-------------
+
+Read access is the sum of four terms::
+
+    t_access = t_clk_to_wl + t_bl + t_sense + t_out
+    t_bl     = C_BL * (V_pre - V_trip) / I_read
+    I_read   = (V_pre - V_trip) / integral(dV / I_cell(V), V_trip .. V_pre)
+
+* t_clk_to_wl: CLK at the macro's kit input buffer to WL at 50%, from a
+  read of row 6 through the sequencer's kit cells and rowdec, with the
+  line loads of the extraction.
+* C_BL: the bitline's wiring from the extracted array (12.85 fF) plus the
+  charge of its 16 cells, column I/O and skewed inverter, weighed by
+  ramping a bitline over the swing in the same deck.
+* V_pre: BL when WL rises (above VDD, as WL's rise couples it up); V_trip:
+  the skewed inverter's input at which its output crosses VDD/2 (DC sweep).
+* I_cell(V): a cell storing 0 read through a rowdec row, four cells on the
+  row's VVSS driver as in a read of a word, so the VVSS drop is in the
+  current (DC sweep of BL). I_read is the mean over the swing that makes
+  C_BL * dV / I_read the exact discharge time of a fixed capacitance.
+* t_sense: BL at V_trip to the latch's output at 50%; t_out: the latch to
+  DOUT at 50%, with the capture flop's input as load (a sense block
+  transient).
+
+Bit-failure probability is the chance that any of a bit's three margins is
+negative, each from a normal fit over mismatch samples::
+
+    P_margin = Phi(-mean / sigma)
+    P_fail   = 1 - (1 - P_read)(1 - P_write0)(1 - P_write1)
+
+* Read margin, 32 samples of the cell and the skewed inverter (their
+  I_cell and V_trip): SAE's close minus the time the inverter's output
+  crosses 50%, t_clk_to_wl + t_bl + t_skew. The sense noise adds its
+  timing spread, sigma_noise = v_noise / (dV_BL/dt at V_trip), in
+  quadrature.
+* Write margins, 16 cells written 0 and 16 written 1 through coldrv with
+  mismatch: the write line's 50% fall minus the stored node's 90% rise.
+  The write windows are placed on the tap period that the read's SAE
+  window gives (tap 3 to 7), at the taps of section 4.2.
+
+Sense noise is an estimate: the output noise of the skewed inverter from
+``.noise`` (1 kHz to 10 GHz, KLU off for that run) with its input at the
+trip point, divided by its gain there, as input-referred rms volts.
+
+6.2 Parameters and agreement at each corner
+-------------------------------------------
+
+At each corner's own supply (sim, model), the terms, the model's sum and
+the extracted macro's read access (a read of row 6 after reset, every DOUT
+falling, the worst of the four bits; tagged extracted) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 11 8 9 8 10 12 10
+
+   * - Corner
+     - VDD (V)
+     - t_clk_to_wl (ns)
+     - t_bl (ns)
+     - t_sense (ns)
+     - t_out (ns)
+     - model (ns)
+     - extracted (ns)
+     - error (%)
+   * - tt
+     - 1.50
+     - 3.926
+     - 0.194
+     - 0.382
+     - 0.176
+     - 4.677
+     - 4.948
+     - 5.47
+   * - ss
+     - 1.35
+     - 8.780
+     - 0.303
+     - 0.853
+     - 0.334
+     - 10.270
+     - 10.708
+     - 4.09
+   * - ff
+     - 1.65
+     - 2.574
+     - 0.127
+     - 0.208
+     - 0.109
+     - 3.017
+     - 3.058
+     - 1.33
+   * - sf
+     - 1.35
+     - 7.767
+     - 0.222
+     - 0.665
+     - 0.298
+     - 8.952
+     - 9.309
+     - 3.83
+   * - fs
+     - 1.35
+     - 5.101
+     - 0.258
+     - 0.516
+     - 0.253
+     - 6.127
+     - 6.367
+     - 3.78
+
+The bitline parameters behind t_bl are given below, with the sense noise
+estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 12 14 14 14
+
+   * - Corner
+     - C_BL (fF)
+     - I_read (uA)
+     - V_pre (V)
+     - V_trip (V)
+     - VVSS drop at trip (mV)
+     - BL time in the sense block (ns)
+     - sense noise, estimate (uV rms)
+   * - tt
+     - 20.84
+     - 79.2
+     - 1.549
+     - 0.813
+     - 21.9
+     - 0.293
+     - 182
+   * - ss
+     - 21.13
+     - 45.2
+     - 1.378
+     - 0.729
+     - 15.6
+     - 0.511
+     - 132
+   * - ff
+     - 20.95
+     - 120.8
+     - 1.688
+     - 0.957
+     - 32.7
+     - 0.185
+     - 260
+   * - sf
+     - 20.43
+     - 72.7
+     - 1.378
+     - 0.589
+     - 17.0
+     - 0.407
+     - 149
+   * - fs
+     - 21.02
+     - 41.0
+     - 1.410
+     - 0.907
+     - 16.9
+     - 0.381
+     - 181
+
+The model's t_bl is 31 to 46% shorter than the bitline's time from WL at
+50% to V_trip in the sense block's own transient (the column "BL time in
+the sense block"): the term takes the full read current from WL's 50%
+point, while WL is still rising and VVSS still falling. It is 2.5 to 4.2%
+of the access, so the access still agrees within 5.5%; a model that must
+predict the bitline alone (a larger array) needs WL's rise in that term.
+The clock to WL (the input buffer, the start flop, three taps of the
+delay chain and rowdec) is 84% of the access at tt and 85% at ss.
+
+6.3 Predictions against supply
+------------------------------
+
+The model's read access (ns) at each corner's process and temperature,
+swept in supply, is given below (sim, model); section 8 draws it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 1.20 V
+     - 1.35 V
+     - 1.50 V
+     - 1.65 V
+   * - tt
+     - 12.13
+     - 7.01
+     - 4.68
+     - 3.70
+   * - ss
+     - 21.85
+     - 10.27
+     - 6.54
+     - 4.56
+   * - ff
+     - 7.80
+     - 5.22
+     - 3.72
+     - 3.02
+   * - sf
+     - 21.55
+     - 8.95
+     - 5.58
+     - 4.03
+   * - fs
+     - 9.25
+     - 6.13
+     - 4.44
+     - 3.50
+
+At 1.2 V, below the specification's range, the model puts the read access
+at ss and sf at about 22 ns: past the 12 ns limit, inside the 50 ns cycle
+of 20 MHz. The pattern bench's wrong bits at ss and 1.2 V (section 5.1)
+are not traced (design notes 3.3).
+
+The bit-failure probability is below double precision (printed 0:
+every margin's mean is more than 38 sigma from zero) at every corner and
+supply except 1.65 V at tt and at sf, where it is 8.2e-11 and 8.0e-11.
+There the write of 0 sets it: its mean margin is 0.142 ns at tt and
+0.266 ns at sf over 16 samples, as the taps shorten with supply faster
+than the cell's write. The read margin's spread is 0.008 to 0.05 ns, so
+the read adds nothing; the sense noise estimate adds under 1 ps to it.
+The model's write margins are pessimistic. The write_window bench at tt
+and 1.65 V (``signoff sim ... write_window --corner tt --at vdd=1.65``,
+30 samples, schematic with extracted line loads) gives a write-0 margin
+of 0.347 ns at worst and 0.432 ns on average, against the model's mean of
+0.142 ns, and 0.349 ns at worst for write 1 (model 0.197 ns); every
+sample was written and held. The model places each write window on the
+tap period that the read's SAE window shows, with ideal edges through kit
+buffers, and misses the later close of the sequencer's own WENA and WENB
+gates. Its 8e-11 at 1.65 V is therefore an upper bound that the
+transistors do not bear out: a normal fit to those 30 transistor margins
+(mean 0.432 ns, sigma 0.032 ns) puts the write of 0 13.4 sigma from
+failing, a probability below 1e-40 (a fit done outside the bench).
+
+7. Area
+=======
+
+The macro's area is given block by block below. Only the array and the
+sequencer are drawn; the rest is an estimate, labelled as one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - array16x16
+     - 3,594
+     - drawn: 60.48 x 59.42 um with its tap columns, the cell 3.51 x 3.68 um
+       (layout/array16x16.py; CI-1224, signoff/array.toml DRC and LVS clean)
+   * - ottram_seq
+     - 2,178
+     - routed by the OpenROAD flow (sim, flow): die 2,177.6 um2, core
+       1,726.7 um2, 69 cells of 743.2 um2
+   * - rowdec, coldrv, 16 colio, 4 sense
+     - 2,465, estimate
+     - not drawn: 926 devices with 1,228.9 um of gate, at the drawn cell's
+       2.006 um2 per um of gate (scripts/area_estimate.py); rowdec 1,342,
+       coldrv 855, colio 53, sense 216
+   * - macro
+     - 8,237, estimate
+     - the sum of the three, without the wiring between blocks
+
+The estimate of the periphery assumes it packs as densely as the cell,
+whose devices are minimum-size and share their diffusions; the row
+decoder's and column driver's wider drivers and their wells will pack
+less densely, so the figure is a floor rather than a bound.
+
+.. figure:: array16x16_layout.png
+   :width: 60%
+
+   The drawn 16 x 16 array (extracted in every macro bench).
+
+.. figure:: seq_layout.png
+   :width: 50%
+
+   The sequencer routed by the OpenROAD flow for sky130hd.
+
+8. Curves
+=========
+
+The curves are drawn by scripts/datasheet_plots.py (``make curves
+RUN=FOLDER``) from the printed figures of the model bench at the five
+corners and the butterfly sweeps of the rsnm bench, read from the folders
+of the sim runs of section 5; the script writes the PNG files of doc/.
+
+.. figure:: read_access.png
+   :width: 70%
+
+   Read access against supply: the model at each corner's process and
+   temperature (lines, model) and the extracted macro at the corner's own
+   supply (circles, extracted). The dotted line is the 12 ns limit, which
+   the specification sets at ss and 1.35 V.
+
+.. figure:: bit_failure.png
+   :width: 70%
+
+   Bit-failure probability against supply (model). Values below 1e-30,
+   printed as 0 by the bench, are drawn on 1e-30. The model's write
+   margins are pessimistic (section 6.3).
+
+.. figure:: butterfly.png
+   :width: 50%
+
+   Read butterfly at 1.35 V, the worst mismatch sample at tt and at sf
+   (schematic cell, rsnm bench), under read bias: WL high, BL at VDD,
+   VVSS low, WLA and WLB low.
+
+The array's layout is drawn in section 7.

@@ -14,8 +14,10 @@ The 16 x 16 array is drawn (layout/array16x16.py), passes DRC and LVS as a
 block of its own, and its extraction stands in every macro bench; the
 periphery (row decoder, column driver, column I/O, sense) is simulated from
 its schematic with the estimated runs from the array's edge to it
-(spice/wires.spice). The model, the sequencer's logic benches, its flow and
-the datasheet are not built yet; they are on the open list.
+(spice/wires.spice). The sequencer has a self-checking cocotb bench, a
+reset test of its synthesised netlist in Icarus and a run of the stock
+OpenROAD flow; a numpy and scipy model predicts read access and bit-failure
+probability against supply. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -93,8 +95,11 @@ Every macro figure is extracted: the drawn array's extraction stands in
 every macro bench, with the periphery on its schematic and the estimated
 runs from the array's edge (spice/wires.spice). The cell benches (rsnm,
 drv) and the write bench's cell are the schematic cell, the write bench
-with its line loads read from the extraction. No figure comes from the
-model, which is not built yet. Corners are those of the specification: tt
+with its line loads read from the extraction. The rows of the model, the
+sequencer bench, the reset test and the flow were added after that run:
+their figures come from `signoff sim signoff/ottram.toml BENCH --corner C`
+runs of the same day on this revision, tagged in the datasheet
+(doc/datasheet.rst, section 5). Corners are those of the specification: tt
 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf and fs 1.35 V at 0 C and
 70 C.
 
@@ -111,8 +116,12 @@ The table gives every row of the specification.
 | Read access, clock to DOUT | at most 12 ns | 10.71 ns; VVSS drop 25 mV | read, ss, extracted | met |
 | Hold leakage, out of VSSA / 256 | at most 3 nA/bit | 0.031 nA/bit; lone cell 0.032 nA | hold, ff, extracted | met |
 | Supply current, writes and reads at 20 MHz | at most 50 uA | 45.1 uA | power, tt, extracted | met |
-| Model read access against transistors | within 15% | not built | | open |
-| Sequencer bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, no negative slack | not built | | open |
+| Model read access against transistors | within 15% | 5.47% worst (tt); ss 4.09, ff 1.33, sf 3.83, fs 3.78 | model, all five, model against extracted | met |
+| Sequencer bench (cocotb, RTL) | 0 failures | 0 in 11,435 checks of 210 accesses, 1,630 window edges | seq_bench, one run, RTL | met |
+| Reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 of 50 output bits read | seq_reset, one run, gate netlist | met |
+| Flow: route violations | 0 | 0 | flow, one routed layout | met |
+| Flow: setup and hold slack, slow corner (ss_n40C_1v35, 5% derate) | at least 0 ns | setup 1.37 ns, hold 2.68 ns | flow, routed, extracted wires | met |
+| Flow: setup and hold slack, fast corner (ff_n40C_1v65, 5% derate) | at least 0 ns | setup 3.84 ns, hold 0.56 ns | flow, routed, extracted wires | met |
 | Retention voltage (stretch) | at most 0.55 V | 0.35 V worst (sf); tt 0.15, ss 0.30, ff 0.125, fs 0.25 | drv, all five, schematic cell | met |
 | Pattern at 1.2 V (stretch) | 0 bit errors | 35 of 152 bits wrong | pattern, ss at 1.2 V, extracted | missed, gates nothing |
 
@@ -163,7 +172,9 @@ The supply current fell from 53.9 to 45.1 uA when every bitline was held
 low between accesses and a read precharged only its own word (design notes
 5.2); the split of the earlier scheme is in design notes 5.1 and 5.2.
 
-Each run's time below is ngspice's own elapsed total in that CI run. Six
+Each run's time below is ngspice's own elapsed total in that CI run; the
+rows marked (sim) were added after it and give the wall time of a
+`signoff sim` run of the bench on this machine, five model runs at once. Six
 runs share the 8 cores at a time, one thread each, so a run's time stands
 for its CPU time. The budget is the CPU time a bench may take in all; the
 benches with `minutes` in signoff/ottram.toml time out a run at that.
@@ -182,6 +193,12 @@ benches with `minutes` in signoff/ottram.toml time out a run at that.
 | rsnm, drv | five corners (rsnm 30 samples each) | a few seconds | under 2 min | 5 min |
 | fault coldrv_data_gate | write at ss, 30 samples | | 2.3 min wall | 5 min |
 | array.toml | DRC, LVS, extraction, array_hold at three corners | | under 1 min wall | 5 min |
+| model | five corners, one run each | 2.1 to 2.5 min (sim) | 11 min (sim) | 20 min a run |
+| seq_bench | one run, no corner | about 1 s (sim) | about 1 s | |
+| seq_reset | one run, no corner | under 1 s (sim) | under 1 s | |
+| flow | one run, no corner | 65 to 78 s wall on 2 cores (sim) | 77 to 91 s | |
+| fault sense_pullup_series | read at ss | about 3 min (sim, read bench) | about 3 min | 20 min |
+| fault seq_wenb_early | seq_bench | about 1 s (sim) | about 1 s | |
 
 The whole CI run took 109 minutes, the sign-off of the macro 106 of them:
 about 630 CPU minutes on six runs at a time. That misses both the
@@ -211,12 +228,15 @@ signoff/pending, which CI prints.
     make sim          # the checkerboard at typical, the macro's main job
     bash .ci/run      # builds from source, runs the tests and the whole sign-off
 
-`make test` runs the project's own tests (pytest; numpy, scipy and pytest
-are in requirements.txt). `make all` synthesises the sequencer, writes the
+`make test` runs the project's own tests (pytest; numpy, scipy, pytest,
+cocotb and matplotlib are in requirements.txt). `make all` synthesises the sequencer, writes the
 bench stimuli, draws the array into build/gds/ and extracts it into
 build/extracted/ (`signoff extract`, then scripts/reduce_coupling.py, which
 grounds couplings under 3% of both nets' wiring; design notes 6.1).
-`make pictures` redraws the two layout plots of doc/. While designing, one
+`make pictures` redraws the two layout plots of doc/, `make flow_picture`
+the sequencer's routed layout, and `make curves RUN=FOLDER` the datasheet's
+curves from a run folder that holds the model bench at its five corners
+and the rsnm bench at tt and sf. While designing, one
 bench at one corner runs with `signoff sim signoff/ottram.toml BENCH
 --corner tt`, and `make blocks CORNER=ss` prints every figure of the five
 block benches (sequencer, column I/O, sense, row decoder, column driver)
@@ -234,8 +254,10 @@ The repository is laid out as follows.
 | spice/ | one block a file: sedf10t, array16x16 and wires (generated), colio, sense, rowdec, coldrv, the macro top ottram |
 | rtl/ | the sequencer |
 | layout/ | array16x16.py, the klayout.db script that draws the cell and the array |
-| benches/ | one ngspice deck a bench; fixture.spice holds the macro with its kit input buffers and capture flops; extracted_loads.py runs a bench with the line loads read from the extracted array; blocks.toml runs the block benches |
-| scripts/ | generators of the array, wire loads, write, window and array-hold benches, vectors and stimuli; sequencer synthesis and netlist; coupling reduction of the extraction |
+| benches/ | one ngspice deck a bench; fixture.spice holds the macro with its kit input buffers and capture flops; extracted_loads.py runs a bench with the line loads read from the extracted array; blocks.toml runs the block benches; model.py runs the model's block simulations, the model and the macro read it is compared with; seq_bench.py (cocotb) and seq_reset.py (Icarus) check the sequencer's logic |
+| scripts/ | generators of the array, wire loads, write, window and array-hold benches, vectors and stimuli; sequencer synthesis and netlist; coupling reduction of the extraction; the periphery's area estimate (area_estimate.py) and the datasheet's curves (datasheet_plots.py) |
 | tests/ | the project's tests; cases/ holds the vector files of the macro benches (generated by scripts/patterns.py), faults/ the planted faults |
 | signoff/ | the sign-off configurations (macro and array), the locked limits and the open list |
-| doc/ | design review, design notes, the layout plots |
+| model/ | ottram_model.py, the read access and bit-failure model (numpy, scipy) |
+| flow/ | run_flow.py and its settings: the sequencer through the stock OpenROAD flow, timed at the slow and fast Liberty corners |
+| doc/ | the datasheet (datasheet.rst), design review, design notes, the layout plots and the datasheet's curves (drawn by scripts/datasheet_plots.py, `make curves`) |
