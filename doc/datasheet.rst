@@ -223,12 +223,12 @@ that made it and its tag (section 1). Corners are those of the
 specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
 0 C and fs 1.35 V 70 C. Two runs made the figures:
 
-* CI-1224: the whole ``bash .ci/run`` in a fresh clone on 24 December 2026
-  (109 minutes), which ran ``signoff run -j 6 signoff/ottram.toml`` and
-  ``signoff run -j 6 signoff/array.toml``; README section 3 gives its
-  times.
+* CI-1224: the whole ``bash .ci/run`` in a fresh clone of revision
+  299504e on 24 December 2026 (102 minutes, SIGNOFF PASS), which ran
+  ``signoff run -j 6 signoff/ottram.toml`` and ``signoff run -j 6
+  signoff/array.toml``; README section 3 gives its times.
 * sim: ``signoff sim signoff/ottram.toml BENCH --corner C`` of the bench
-  named, on 24 December 2026, from the sources of this revision; signoff
+  named, on 24 December 2026, for what the sign-off does not run; signoff
   prints such a run as "not a sign-off".
 
 5.1 Specification rows
@@ -302,37 +302,37 @@ specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
      - within 15%
      - 5.47% worst; ss 4.09, ff 1.33, sf 3.83, fs 3.78
      - tt worst
-     - sim, model
+     - CI-1224, model
      - model against extracted
    * - Sequencer bench (cocotb, RTL)
      - 0 failures
      - 0 in 11,435 checks of 210 accesses, 1,630 window edges
      - none (logic)
-     - sim, seq_bench
+     - CI-1224, seq_bench
      - schematic (RTL)
    * - Reset test (Icarus)
      - 0 unknown outputs
      - 0 of 50 output bits read
      - none (logic)
-     - sim, seq_reset
+     - CI-1224, seq_reset
      - schematic (gate netlist)
    * - Flow: route violations
      - 0
      - 0
      - one routed layout
-     - sim, flow
+     - CI-1224, flow
      - extracted (flow)
    * - Flow: setup and hold slack, 5% derate
      - at least 0 ns
      - setup 1.37 ns, hold 2.68 ns
      - ss_n40C_1v35
-     - sim, flow
+     - CI-1224, flow
      - extracted (flow)
    * - Flow: setup and hold slack, 5% derate
      - at least 0 ns
      - setup 3.84 ns, hold 0.56 ns
      - ff_n40C_1v65
-     - sim, flow
+     - CI-1224, flow
      - extracted (flow)
    * - Retention voltage (stretch)
      - at most 0.55 V
@@ -448,8 +448,8 @@ and bit-failure probability against supply from 1.2 to 1.65 V. Its bench
 runs, at one corner, the block simulations that give every parameter,
 then the model, then the extracted macro's read that the model is judged
 against, all in the same run folder. Every figure of this section is
-tagged model unless named otherwise, and comes from the sim runs of the
-model bench at the five corners (section 5).
+tagged model unless named otherwise, and comes from the model bench's
+runs at the five corners in CI-1224 (section 5).
 
 6.1 Equations
 -------------
@@ -499,7 +499,7 @@ trip point, divided by its gain there, as input-referred rms volts.
 6.2 Parameters and agreement at each corner
 -------------------------------------------
 
-At each corner's own supply (sim, model), the terms, the model's sum and
+At each corner's own supply (CI-1224, model), the terms, the model's sum and
 the extracted macro's read access (a read of row 6 after reset, every DOUT
 falling, the worst of the four bits; tagged extracted) are given below.
 
@@ -631,7 +631,7 @@ delay chain and rowdec) is 84% of the access at tt and 85% at ss.
 ------------------------------
 
 The model's read access (ns) at each corner's process and temperature,
-swept in supply, is given below (sim, model); section 8 draws it.
+swept in supply, is given below (CI-1224, model); section 8 draws it.
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +712,7 @@ sequencer are drawn; the rest is an estimate, labelled as one.
        (layout/array16x16.py; CI-1224, signoff/array.toml DRC and LVS clean)
    * - ottram_seq
      - 2,178
-     - routed by the OpenROAD flow (sim, flow): die 2,177.6 um2, core
+     - routed by the OpenROAD flow (CI-1224, flow): die 2,177.6 um2, core
        1,726.7 um2, 69 cells of 743.2 um2
    * - rowdec, coldrv, 16 colio, 4 sense
      - 2,465, estimate
@@ -744,7 +744,8 @@ less densely, so the figure is a floor rather than a bound.
 The curves are drawn by scripts/datasheet_plots.py (``make curves
 RUN=FOLDER``) from the printed figures of the model bench at the five
 corners and the butterfly sweeps of the rsnm bench, read from the folders
-of the sim runs of section 5; the script writes the PNG files of doc/.
+of CI-1224 (its folder build/signoff/ottram); the script writes the PNG
+files of doc/.
 
 .. figure:: read_access.png
    :width: 70%

@@ -392,7 +392,10 @@ instead of every 20 or 50 ps: the same figures in a sample at tt, 10 to
 12% less time. Steps of up to 1 ns were tried and dropped: they moved the
 setup margin by 50 ps at ff (sample 3, loads x 1.2) and the write-1 margin
 by 48 ps at tt (sample 1). The target stays missed; the README's time
-table gives each bench's time and budget.
+table gives each bench's time and budget. With the model, the sequencer's logic
+benches, the flow and two more faults added, the CI run of revision
+299504e took 102 minutes (585 CPU minutes), the checkerboard 53 of them
+on one thread.
 
 5. Supply current
 =================

@@ -8,39 +8,18 @@ poly, local interconnect and metals one to four. Metal five holds only
 the power straps and would hide the cells.
 """
 
-import os
 import sys
+from pathlib import Path
 
-import klayout.db as db
-import klayout.lay as lay
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+
+from plot_layout import draw  # noqa: E402
 
 SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
 
 
 def plot(gds, png, pixels=600):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(gds, True)
-    layout = view.cellview(index).layout()
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SystemExit(f"layout_picture: {gds} has {len(tops)} top cells")
-    view.cellview(index).cell = tops[0]
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
-                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    layers = view.begin_layers()
-    while not layers.at_end():
-        props = layers.current()
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN
-        view.set_layer_properties(layers, props)
-        layers.next()
-    view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = int(pixels * box.height() / box.width())
-    view.save_image(png, pixels, height)
+    draw(gds, png, SHOWN, pixels)
 
 
 if __name__ == "__main__":

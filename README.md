@@ -89,17 +89,19 @@ The macro's ports are listed in the table below.
 ## 3. Results
 
 Each figure below comes from one whole `bash .ci/run` in a fresh clone of
-this repository, which ran `signoff run -j 6 signoff/ottram.toml` and
-`signoff run -j 6 signoff/array.toml` (bench and corners named; the run of 24 December 2026, 109 minutes from clone to end).
-Every macro figure is extracted: the drawn array's extraction stands in
-every macro bench, with the periphery on its schematic and the estimated
-runs from the array's edge (spice/wires.spice). The cell benches (rsnm,
-drv) and the write bench's cell are the schematic cell, the write bench
-with its line loads read from the extraction. The rows of the model, the
-sequencer bench, the reset test and the flow were added after that run:
-their figures come from `signoff sim signoff/ottram.toml BENCH --corner C`
-runs of the same day on this revision, tagged in the datasheet
-(doc/datasheet.rst, section 5). Corners are those of the specification: tt
+this repository at revision 299504e, which ran `signoff run -j 6
+signoff/ottram.toml` and `signoff run -j 6 signoff/array.toml` (bench and
+corners named; the run of 24 December 2026, 102 minutes from clone to
+end, SIGNOFF PASS for both). Every macro figure is extracted: the drawn
+array's extraction stands in every macro bench, with the periphery on its
+schematic and the estimated runs from the array's edge
+(spice/wires.spice). The cell benches (rsnm, drv) and the write bench's
+cell are the schematic cell, the write bench with its line loads read from
+the extraction. The model row compares the model with the extracted
+macro; the sequencer bench runs the RTL and the reset test the synthesised
+gate netlist (schematic), and the flow's figures come from its routed
+layout with extracted wires. The datasheet (doc/datasheet.rst, section 5)
+tags each figure with its run. Corners are those of the specification: tt
 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf and fs 1.35 V at 0 C and
 70 C.
 
@@ -117,11 +119,11 @@ The table gives every row of the specification.
 | Hold leakage, out of VSSA / 256 | at most 3 nA/bit | 0.031 nA/bit; lone cell 0.032 nA | hold, ff, extracted | met |
 | Supply current, writes and reads at 20 MHz | at most 50 uA | 45.1 uA | power, tt, extracted | met |
 | Model read access against transistors | within 15% | 5.47% worst (tt); ss 4.09, ff 1.33, sf 3.83, fs 3.78 | model, all five, model against extracted | met |
-| Sequencer bench (cocotb, RTL) | 0 failures | 0 in 11,435 checks of 210 accesses, 1,630 window edges | seq_bench, one run, RTL | met |
-| Reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 of 50 output bits read | seq_reset, one run, gate netlist | met |
-| Flow: route violations | 0 | 0 | flow, one routed layout | met |
-| Flow: setup and hold slack, slow corner (ss_n40C_1v35, 5% derate) | at least 0 ns | setup 1.37 ns, hold 2.68 ns | flow, routed, extracted wires | met |
-| Flow: setup and hold slack, fast corner (ff_n40C_1v65, 5% derate) | at least 0 ns | setup 3.84 ns, hold 0.56 ns | flow, routed, extracted wires | met |
+| Sequencer bench (cocotb, RTL) | 0 failures | 0 in 11,435 checks of 210 accesses, 1,630 window edges | seq_bench, one run, schematic (RTL) | met |
+| Reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 of 50 output bits read | seq_reset, one run, schematic (gate netlist) | met |
+| Flow: route violations | 0 | 0 | flow, one routed layout, extracted (flow) | met |
+| Flow: setup and hold slack, slow corner (ss_n40C_1v35, 5% derate) | at least 0 ns | setup 1.37 ns, hold 2.68 ns | flow, routed, extracted (flow) | met |
+| Flow: setup and hold slack, fast corner (ff_n40C_1v65, 5% derate) | at least 0 ns | setup 3.84 ns, hold 0.56 ns | flow, routed, extracted (flow) | met |
 | Retention voltage (stretch) | at most 0.55 V | 0.35 V worst (sf); tt 0.15, ss 0.30, ff 0.125, fs 0.25 | drv, all five, schematic cell | met |
 | Pattern at 1.2 V (stretch) | 0 bit errors | 35 of 152 bits wrong | pattern, ss at 1.2 V, extracted | missed, gates nothing |
 
@@ -172,48 +174,47 @@ The supply current fell from 53.9 to 45.1 uA when every bitline was held
 low between accesses and a read precharged only its own word (design notes
 5.2); the split of the earlier scheme is in design notes 5.1 and 5.2.
 
-Each run's time below is ngspice's own elapsed total in that CI run; the
-rows marked (sim) were added after it and give the wall time of a
-`signoff sim` run of the bench on this machine, five model runs at once. Six
-runs share the 8 cores at a time, one thread each, so a run's time stands
-for its CPU time. The budget is the CPU time a bench may take in all; the
-benches with `minutes` in signoff/ottram.toml time out a run at that.
+Each run's time below is from that CI run: ngspice's own elapsed total
+for a deck, the run folder's wall time for a command bench. Six runs share
+the 8 cores at a time, one thread each, so a run's time stands for its CPU
+time. The budget is the CPU time a bench may take in all; the benches with
+`minutes` in signoff/ottram.toml time out a run at that.
 
 | Bench | Corners and samples | Time a run | CPU in all | Budget |
 |---|---|---|---|---|
-| checkerboard | tt | 58 min | 58 min | 90 min a run |
-| pattern | five corners, and ss at 1.2 V | 33 to 39 min | 216 min | 75 min a run, 240 in all |
-| half_select | five corners | 3.6 to 6.0 min | 21 min | 30 min a run |
-| read | ss | 3.0 min | 3 min | 20 min |
-| hold | ff | 2.0 min | 2 min | 20 min |
-| power | tt | 8.4 min | 8 min | 30 min |
-| write | ss, 30 samples | 22 to 37 s | 15 min | 20 min |
-| read_window | five corners, 30 samples each | 54 to 102 s | 175 min | 200 min |
-| write_window | five corners, 30 samples each | 35 to 77 s | 130 min | 150 min |
+| checkerboard | tt | 53 min | 53 min | 90 min a run |
+| pattern | five corners, and ss at 1.2 V | 30 to 34 min | 194 min | 75 min a run, 240 in all |
+| half_select | five corners | 3.0 to 5.0 min | 19 min | 30 min a run |
+| read | ss | 2.7 min | 3 min | 20 min |
+| hold | ff | 1.8 min | 2 min | 20 min |
+| power | tt | 8.1 min | 8 min | 30 min |
+| write | ss, 30 samples | 15 to 29 s | 11 min | 20 min |
+| read_window | five corners, 30 samples each | 45 to 80 s | 147 min | 200 min |
+| write_window | five corners, 30 samples each | 41 to 58 s | 121 min | 150 min |
+| model | five corners, one run each | 2.4 to 2.7 min | 13 min | 20 min a run |
 | rsnm, drv | five corners (rsnm 30 samples each) | a few seconds | under 2 min | 5 min |
-| fault coldrv_data_gate | write at ss, 30 samples | | 2.3 min wall | 5 min |
+| seq_bench, seq_reset | one run each, no corner | 1 s and under 1 s | under 2 s | |
+| flow | one run, no corner | 61 s wall (two cores) | not taken in this run; 77 to 91 s in `signoff sim` runs | |
+| fault coldrv_data_gate | write at ss, 30 samples | 21 s | 11 min; 5.6 min wall, over its budget | 5 min wall |
+| fault sense_pullup_series | read at ss | 2.6 min | 3 min | 20 min |
+| fault seq_wenb_early | seq_bench | 2 s | 2 s | |
 | array.toml | DRC, LVS, extraction, array_hold at three corners | | under 1 min wall | 5 min |
-| model | five corners, one run each | 2.1 to 2.5 min (sim) | 11 min (sim) | 20 min a run |
-| seq_bench | one run, no corner | about 1 s (sim) | about 1 s | |
-| seq_reset | one run, no corner | under 1 s (sim) | under 1 s | |
-| flow | one run, no corner | 65 to 78 s wall on 2 cores (sim) | 77 to 91 s | |
-| fault sense_pullup_series | read at ss | about 3 min (sim, read bench) | about 3 min | 20 min |
-| fault seq_wenb_early | seq_bench | about 1 s (sim) | about 1 s | |
 
-The whole CI run took 109 minutes, the sign-off of the macro 106 of them:
-about 630 CPU minutes on six runs at a time. That misses both the
-specification's aim of 30 minutes on 8 cores and this project's own target
-of 75 minutes; it stays under the 120-minute landing limit. What holds it
-is the simulated work, not the scheduling: the pattern at six supplies and
-corners (216 CPU minutes), the two window benches over 150 samples each
-(305), and the checkerboard, whose 58 minutes on one thread are a floor
-for the whole run. Each run carries the extracted array at 0.25 ns steps,
-which the latches need (design notes 4.2); the window benches keep a tight
-truncation-error tolerance because steps of up to 1 ns moved their margins
-by 50 ps (the benches' comments). Six runs at a time is the most that fits:
-a macro run holds 3.4 GB and a window run 2.2 GB (measured as resident
-size with the extracted array), so six macro runs take about 20 GB of the
-machine's 23.5, and a seventh would leave none.
+The whole CI run took 102 minutes, the sign-off of the macro 96 of them
+for its rows and 6 for its faults: 585 CPU minutes on six runs at a time.
+That misses both the specification's aim of 30 minutes on 8 cores and this
+project's own target of 75 minutes; it stays under the 120-minute landing
+limit. What holds it is the simulated work, not the scheduling: the
+pattern at six supplies and corners (194 CPU minutes), the two window
+benches over 150 samples each (268), and the checkerboard, whose 53
+minutes on one thread are a floor for the whole run. Each run carries the
+extracted array at 0.25 ns steps, which the latches need (design notes
+4.2); the window benches keep a tight truncation-error tolerance because
+steps of up to 1 ns moved their margins by 50 ps (the benches' comments).
+Six runs at a time is the most that fits: a macro run holds 3.4 GB and a
+window run 2.2 GB (measured as resident size with the extracted array), so
+six macro runs take about 20 GB of the machine's 23.5, and a seventh would
+leave none.
 
 ## 4. Using it
 
