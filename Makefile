@@ -74,6 +74,7 @@ netlists:
 	$(PYTHON) scripts/wires_netlist.py spice/wires.spice
 	$(PYTHON) scripts/write_bench.py benches/write.sp
 	$(PYTHON) scripts/array_hold_bench.py benches/array_hold.sp
+	$(PYTHON) scripts/array_hold_bench.py --macro benches/hold.sp
 	$(PYTHON) scripts/read_window_bench.py benches/read_window.sp
 	$(PYTHON) scripts/write_bench.py --window benches/write_window.sp
 

@@ -547,7 +547,10 @@ def run(environment):
     trips = {s: float(nominal[s]["v_trip"][0]) for s in SUPPLIES}
     noise = noise_figures(sim, SUPPLIES, trips)
 
-    out = {"c_bl_wire_ff": loads["BL"], "mismatch_seed": sim.seed}
+    out = {"c_bl_wire_ff": loads["BL"], "mismatch_seed": sim.seed,
+           "read_samples": READ_SAMPLES, "write_samples": WRITE_SAMPLES,
+           "read_sampled_sigma": model.sampled_sigma(READ_SAMPLES),
+           "write_sampled_sigma": model.sampled_sigma(WRITE_SAMPLES)}
     summary = {}
     for supply in SUPPLIES:
         name = tag(supply)
@@ -571,15 +574,23 @@ def run(environment):
         read = model.read_margins(timing["sae_close"], timing["wl_open"], t_bl_samples,
                                   sense["t_skew"])
         sigma_noise = model.noise_sigma_time(noise[supply], sense["slope"])
-        p_read = model.failure_probability(read, extra_sigma=sigma_noise)
-
         zero, one = write_margins(sim, supply, windows, loads, WRITE_SAMPLES)
-        p_write0 = model.failure_probability(zero)
-        p_write1 = model.failure_probability(one)
-        p_fail = model.bit_failure([p_read, p_write0, p_write1])
+
+        # margins in sigma, with the bound their failing samples allow
+        margins = {"read": (read, sigma_noise), "write0": (zero, 0.0), "write1": (one, 0.0)}
+        for key, (values, extra) in margins.items():
+            out[f"{key}_z_{name}"] = model.margin_sigma(values, extra_sigma=extra)
+            out[f"{key}_failures_{name}"] = int(np.sum(values < 0))
+            out[f"{key}_p_bound_{name}"] = model.failure_bound(int(np.sum(values < 0)), values.size)
+        out[f"bit_z_{name}"] = min(out[f"{key}_z_{name}"] for key in margins)
+        share_wl, share_bl = model.measured_share_pct(timing["wl_open"], t_bl, sense["t_sense"],
+                                                      sense["t_out"])
 
         out[f"t_access_{name}_ns"] = t_access * 1e9
-        out[f"p_fail_{name}"] = p_fail
+        out[f"t_clk_to_wl_{name}_ns"] = timing["wl_open"] * 1e9
+        out[f"t_bl_{name}_ns"] = float(t_bl) * 1e9
+        out[f"clk_to_wl_share_{name}_pct"] = share_wl
+        out[f"bitline_share_{name}_pct"] = share_bl
         out[f"read_margin_{name}_ns"] = read.mean() * 1e9
         out[f"read_sigma_{name}_ns"] = read.std(ddof=1) * 1e9
         out[f"write0_margin_{name}_ns"] = zero.mean() * 1e9
@@ -603,6 +614,8 @@ def run(environment):
     out["t_bl_ns"] = here["t_bl"] * 1e9
     out["t_bl_block_ns"] = here["t_bl_block"] * 1e9
     out["t_sense_ns"] = here["t_sense"] * 1e9
+    out["clk_to_wl_share_pct"] = out[f"clk_to_wl_share_{tag(vdd)}_pct"]
+    out["bitline_share_pct"] = out[f"bitline_share_{tag(vdd)}_pct"]
     out["t_out_ns"] = here["t_out"] * 1e9
     out["c_bl_ff"] = here["c_bl"] * 1e15
     out["i_read_ua"] = here["i_read"] * 1e6

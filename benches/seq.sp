@@ -70,7 +70,7 @@ Cwpd2  wpd2  0 15f
 Cwpd3  wpd3  0 15f
 
 .tran 20p 200n
-.save v(clk) v(rst_n) v(wlen) v(vlow) v(wena) v(wenb) v(sae) v(xseq.tap_10)
+.save v(clk) v(rst_n) v(wlen) v(vlow) v(wena) v(wenb) v(sae) v(xseq.tap_1) v(xseq.tap_10)
 .save v(wpd0) v(wpd1) v(wpd2) v(wpd3) v(pre_b0) v(pre_b1) v(pre_b2) v(pre_b3)
 
 * clock edges
@@ -87,6 +87,8 @@ Cwpd3  wpd3  0 15f
 .meas tran t_wenb_fall WHEN v(wenb)={vdd/2}  FALL=1 TD=70n
 .meas tran t_wlen_fall WHEN v(wlen)={vdd/2}  FALL=1 TD=70n
 .meas tran t_rest      WHEN v(xseq.tap_10)={vdd/2} FALL=1 TD=70n
+.meas tran t_tap_1     WHEN v(xseq.tap_1)={vdd/2}  RISE=1 TD=75n
+.meas tran t_tap_10    WHEN v(xseq.tap_10)={vdd/2} RISE=1 TD=75n
 
 .meas tran vlow_rise param='(t_vlow_rise - t_clock_write)*1e9'
 .meas tran wlen_rise param='(t_wlen_rise - t_clock_write)*1e9'
@@ -97,14 +99,21 @@ Cwpd3  wpd3  0 15f
 .meas tran wenb_fall param='(t_wenb_fall - t_clock_write)*1e9'
 .meas tran wlen_fall param='(t_wlen_fall - t_clock_write)*1e9'
 
+* tap period
+* One delay cell and its AND, the mean of the write's nine rising taps
+* from tap 1 to tap 10.
+.meas tran tap_ns param='(t_tap_10 - t_tap_1)*1e9/9'
+
 * read cycle, word 1
-.meas tran t_wpd_fall_read  WHEN v(wpd1)={vdd/2}   FALL=1 TD=120n
-.meas tran t_preb_fall_read WHEN v(pre_b1)={vdd/2} FALL=1 TD=120n
-.meas tran t_preb_rise_read WHEN v(pre_b1)={vdd/2} RISE=1 TD=120n
-.meas tran t_wlen_rise_read WHEN v(wlen)={vdd/2}   RISE=1 TD=120n
-.meas tran t_sae_fall       WHEN v(sae)={vdd/2}    FALL=1 TD=120n
-.meas tran t_wlen_fall_read WHEN v(wlen)={vdd/2}   FALL=1 TD=120n
-.meas tran t_wpd_rise_read  WHEN v(wpd1)={vdd/2}   RISE=1 TD=120n
+* Every edge of the read is taken after the read's own clock edge: at ss
+* and 1.2 V the write's WLEN falls only 2.4 ns before it.
+.meas tran t_wpd_fall_read  WHEN v(wpd1)={vdd/2}   FALL=1 TD=125n
+.meas tran t_preb_fall_read WHEN v(pre_b1)={vdd/2} FALL=1 TD=125n
+.meas tran t_preb_rise_read WHEN v(pre_b1)={vdd/2} RISE=1 TD=125n
+.meas tran t_wlen_rise_read WHEN v(wlen)={vdd/2}   RISE=1 TD=125n
+.meas tran t_sae_fall       WHEN v(sae)={vdd/2}    FALL=1 TD=125n
+.meas tran t_wlen_fall_read WHEN v(wlen)={vdd/2}   FALL=1 TD=125n
+.meas tran t_wpd_rise_read  WHEN v(wpd1)={vdd/2}   RISE=1 TD=125n
 
 .meas tran wpd_fall_read  param='(t_wpd_fall_read  - t_clock_read)*1e9'
 .meas tran preb_fall_read param='(t_preb_fall_read - t_clock_read)*1e9'
@@ -124,6 +133,8 @@ Cwpd3  wpd3  0 15f
 .meas tran margin_vlow_wenb param='wenb_rise - vlow_fall'
 .meas tran margin_wen_wlen  param='wlen_fall - max(wena_fall, wenb_fall)'
 .meas tran margin_sae_wlen  param='wlen_fall_read - sae_fall'
+* WL of the read, five taps; negative if a fall of the write were caught
+.meas tran wlen_read_ns     param='wlen_fall_read - wlen_rise_read'
 .meas tran margin_wlen_wpd  param='wpd_rise_read - wlen_fall_read'
 .meas tran margin_rest      param='(t_clock_read - t_rest)*1e9'
 

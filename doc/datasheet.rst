@@ -211,8 +211,13 @@ before WL falls, and WL of a read falls before its bitlines are pulled low.
 
 Hold is the clock stopped low with RST_N high: every WL, WLA and WLB is
 low, every VVSS high and every bitline low, so the array draws only its
-leakage. RST_N low clears the sequencer's registers and the start and
-write flops at once, which closes every window.
+leakage. The array is then fed by VDDA and by the 16 VVSS lines that rowdec
+holds high from VDD. The current of a VVSS line runs through the read
+buffers (M10, X, M9) into the bitlines and the column I/O's pull-downs, or
+through the cells into VSSA, so the current out of VSSA alone reads about
+11% low at ff. The hold row counts VDDA and the VVSS lines. RST_N low
+clears the sequencer's registers and the start and write flops at once,
+which closes every window.
 
 5. Electrical characteristics
 =============================
@@ -230,6 +235,12 @@ specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
 * sim: ``signoff sim signoff/ottram.toml BENCH --corner C`` of the bench
   named, on 24 December 2026, for what the sign-off does not run; signoff
   prints such a run as "not a sign-off".
+* sim-1225: runs on 25 December 2026 for the hold and model figures since
+  revised: ``signoff sim`` of the hold bench at ff, of array_hold at tt and
+  ss, of the model bench at the five corners and of the sequencer bench
+  (seq, ``benches/blocks.toml``) at tt, ss, ff and ss at 1.2 V, which are
+  not a sign-off, and the whole ``signoff run signoff/array.toml`` (DRC,
+  LVS, array_hold at ff and the layout fault; SIGNOFF PASS).
 
 5.1 Specification rows
 ----------------------
@@ -286,11 +297,12 @@ specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
      - ss
      - CI-1224, read
      - extracted
-   * - Hold leakage, out of VSSA / 256
+   * - Hold leakage, array supply (VDDA and VVSS) / 256
      - at most 3 nA/bit
-     - 0.031 nA/bit; a lone cell 0.032 nA
+     - 0.034 nA/bit; out of VSSA alone 0.030; a lone cell 0.033 nA; the
+       whole macro (VDD and VDDA) 0.45 nA/bit
      - ff
-     - CI-1224, hold
+     - sim-1225, hold
      - extracted
    * - Supply current, writes and reads at 20 MHz
      - at most 50 uA
@@ -348,8 +360,10 @@ specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
      - extracted
 
 The drawn array alone (CI-1224, ``signoff run signoff/array.toml``,
-SIGNOFF PASS) has zero DRC errors in KLayout and Magic, matches its
-schematic in LVS, and leaks 0.029 nA/bit at ff in hold (array_hold,
+SIGNOFF PASS) has zero DRC errors in KLayout and Magic and matches its
+schematic in LVS. In hold, with every line at the macro's hold level
+through a driver of its own, it draws 0.029 nA/bit at ff, 0.0087 at tt
+and 0.0073 at ss from VDDA and its VVSS lines (sim-1225, array_hold,
 extracted).
 
 5.2 Orderings and windows (the project's own rows)
@@ -442,14 +456,27 @@ wrong at 1.2 V: the macro works at ss down to 1.25 V at 20 MHz.
 6. Model
 ========
 
-The model (model/ottram_model.py, numpy and scipy) predicts read access
-and bit-failure probability against supply from 1.2 to 1.65 V. Its bench
+The model (model/ottram_model.py, numpy and scipy) gives read access and
+the margins of a bit in sigma against supply from 1.2 to 1.65 V. Its bench
 (benches/model.py, the ``model`` command bench of signoff/ottram.toml)
 runs, at one corner, the block simulations that give every parameter,
 then the model, then the extracted macro's read that the model is judged
 against, all in the same run folder. Every figure of this section is
 tagged model unless named otherwise, and comes from the model bench's
-runs at the five corners in CI-1224 (section 5).
+runs at the five corners in sim-1225 (section 5), whose read access
+figures equal those of CI-1224 to the last digit.
+
+The model is stated here as it is. Its read access is a sum of four
+terms, and three of them are delays measured in transistor transients,
+not predicted: the clock to WL alone, t_clk_to_wl, is the sequencer's and
+row decoder's measured delay and makes 83 to 87% of the access at each
+corner's own supply (84% at tt, 85% at ss). Its only equation is the
+bitline term, 2.5 to 4.2% of the access, so the agreement with the
+transistors within 5.5% (section 6.2) shows that the measured delays add
+up, and says little about the equation: a bitline term off by a factor
+of two would still pass the 15% row. A model that predicts the access
+from characterised block parameters (a tap's delay against supply, the
+decode, the bitline or a replica, the sense) is not built yet.
 
 6.1 Equations
 -------------
@@ -460,9 +487,9 @@ Read access is the sum of four terms::
     t_bl     = C_BL * (V_pre - V_trip) / I_read
     I_read   = (V_pre - V_trip) / integral(dV / I_cell(V), V_trip .. V_pre)
 
-* t_clk_to_wl: CLK at the macro's kit input buffer to WL at 50%, from a
-  read of row 6 through the sequencer's kit cells and rowdec, with the
-  line loads of the extraction.
+* t_clk_to_wl (measured): CLK at the macro's kit input buffer to WL at
+  50%, from a transient of a read of row 6 through the sequencer's kit
+  cells and rowdec, with the line loads of the extraction.
 * C_BL: the bitline's wiring from the extracted array (12.85 fF) plus the
   charge of its 16 cells, column I/O and skewed inverter, weighed by
   ramping a bitline over the swing in the same deck.
@@ -472,15 +499,12 @@ Read access is the sum of four terms::
   row's VVSS driver as in a read of a word, so the VVSS drop is in the
   current (DC sweep of BL). I_read is the mean over the swing that makes
   C_BL * dV / I_read the exact discharge time of a fixed capacitance.
-* t_sense: BL at V_trip to the latch's output at 50%; t_out: the latch to
-  DOUT at 50%, with the capture flop's input as load (a sense block
-  transient).
+* t_sense (measured): BL at V_trip to the latch's output at 50%; t_out
+  (measured): the latch to DOUT at 50%, with the capture flop's input as
+  load (a sense block transient).
 
-Bit-failure probability is the chance that any of a bit's three margins is
-negative, each from a normal fit over mismatch samples::
-
-    P_margin = Phi(-mean / sigma)
-    P_fail   = 1 - (1 - P_read)(1 - P_write0)(1 - P_write1)
+A bit has three margins, each taken over mismatch samples and quoted as
+its distance from zero in sigma, z = mean / sigma, with its sample count:
 
 * Read margin, 32 samples of the cell and the skewed inverter (their
   I_cell and V_trip): SAE's close minus the time the inverter's output
@@ -490,7 +514,15 @@ negative, each from a normal fit over mismatch samples::
 * Write margins, 16 cells written 0 and 16 written 1 through coldrv with
   mismatch: the write line's 50% fall minus the stored node's 90% rise.
   The write windows are placed on the tap period that the read's SAE
-  window gives (tap 3 to 7), at the taps of section 4.2.
+  window gives (tap 3 to 7), at the taps of section 4.2; the sequencer
+  itself carries no mismatch.
+
+n samples resolve a tail down to about 1/(n + 1), that is 1.88 sigma for
+32 samples and 1.56 sigma for 16. Beyond that a failure probability is
+only given as the bound the samples allow: with none of n samples
+failing, below 1 - 0.05^(1/n) at 95% confidence (Clopper-Pearson), 8.9%
+for 32 samples and 17% for 16. The bench prints each margin's z, its
+failing samples and that bound at every supply.
 
 Sense noise is an estimate: the output noise of the skewed inverter from
 ``.noise`` (1 kHz to 10 GHz, KLU off for that run) with its input at the
@@ -499,7 +531,7 @@ trip point, divided by its gain there, as input-referred rms volts.
 6.2 Parameters and agreement at each corner
 -------------------------------------------
 
-At each corner's own supply (CI-1224, model), the terms, the model's sum and
+At each corner's own supply (sim-1225, model), the terms, the model's sum and
 the extracted macro's read access (a read of row 6 after reset, every DOUT
 falling, the worst of the four bits; tagged extracted) are given below.
 
@@ -622,16 +654,18 @@ The model's t_bl is 31 to 46% shorter than the bitline's time from WL at
 50% to V_trip in the sense block's own transient (the column "BL time in
 the sense block"): the term takes the full read current from WL's 50%
 point, while WL is still rising and VVSS still falling. It is 2.5 to 4.2%
-of the access, so the access still agrees within 5.5%; a model that must
-predict the bitline alone (a larger array) needs WL's rise in that term.
-The clock to WL (the input buffer, the start flop, three taps of the
-delay chain and rowdec) is 84% of the access at tt and 85% at ss.
+of the access, which is why the access still agrees within 5.5%. The
+measured clock to WL (the input buffer, the start flop, three taps of the
+delay chain and rowdec) is 83 to 87% of the access at each corner's own
+supply.
 
 6.3 Predictions against supply
 ------------------------------
 
 The model's read access (ns) at each corner's process and temperature,
-swept in supply, is given below (CI-1224, model); section 8 draws it.
+swept in supply, is given below (sim-1225, model); section 8 draws it
+with its measured clock to WL. The clock to WL is 82 to 90% of every
+entry.
 
 .. list-table::
    :header-rows: 1
@@ -671,15 +705,55 @@ swept in supply, is given below (CI-1224, model); section 8 draws it.
 At 1.2 V, below the specification's range, the model puts the read access
 at ss and sf at about 22 ns: past the 12 ns limit, inside the 50 ns cycle
 of 20 MHz. The pattern bench's wrong bits at ss and 1.2 V (section 5.1)
-are not traced (design notes 3.3).
+are not in the model. The sequencer bench there shows the delay chain's
+last tap falling only 0.04 ns before the next clock edge (a tap is
+4.45 ns; design notes 11.2), so the start flop is released just after
+that edge and the access it starts is dropped.
 
-The bit-failure probability is below double precision (printed 0:
-every margin's mean is more than 38 sigma from zero) at every corner and
-supply except 1.65 V at tt and at sf, where it is 8.2e-11 and 8.0e-11.
-There the write of 0 sets it: its mean margin is 0.142 ns at tt and
-0.266 ns at sf over 16 samples, as the taps shorten with supply faster
-than the cell's write. The read margin's spread is 0.008 to 0.05 ns, so
-the read adds nothing; the sense noise estimate adds under 1 ps to it.
+The worst margin of a bit, in sigma, is given below (sim-1225, model;
+the read margin over 32 samples, the write margins over 16). No sample
+failed at any corner or supply, so from the samples alone each margin's
+failure probability is below 8.9% (read) or 17% (write) at 95%
+confidence. Every z lies far beyond the 1.56 to 1.88 sigma that the
+samples resolve, so no smaller probability is claimed for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 1.20 V
+     - 1.35 V
+     - 1.50 V
+     - 1.65 V
+   * - tt
+     - 18.3 (write 1)
+     - 17.6 (write 0)
+     - 11.8 (write 0)
+     - 6.4 (write 0)
+   * - ss
+     - 26.2 (write 1)
+     - 24.9 (write 0)
+     - 21.6 (write 0)
+     - 17.0 (write 1)
+   * - ff
+     - 21.1 (write 1)
+     - 14.8 (write 1)
+     - 10.1 (write 0)
+     - 13.2 (write 1)
+   * - sf
+     - 16.0 (write 1)
+     - 10.4 (write 1)
+     - 13.2 (write 1)
+     - 6.4 (write 1)
+   * - fs
+     - 17.7 (write 1)
+     - 22.9 (write 1)
+     - 14.9 (write 1)
+     - 19.8 (write 1)
+
+The write margins set every entry; the read margins lie 91 to 640 sigma
+from zero, since their spread (6 to 49 ps) is small against SAE's window.
 The model's write margins are pessimistic. The write_window bench at tt
 and 1.65 V (``signoff sim ... write_window --corner tt --at vdd=1.65``,
 30 samples, schematic with extracted line loads) gives a write-0 margin
@@ -688,10 +762,7 @@ of 0.347 ns at worst and 0.432 ns on average, against the model's mean of
 sample was written and held. The model places each write window on the
 tap period that the read's SAE window shows, with ideal edges through kit
 buffers, and misses the later close of the sequencer's own WENA and WENB
-gates. Its 8e-11 at 1.65 V is therefore an upper bound that the
-transistors do not bear out: a normal fit to those 30 transistor margins
-(mean 0.432 ns, sigma 0.032 ns) puts the write of 0 13.4 sigma from
-failing, a probability below 1e-40 (a fit done outside the bench).
+gates (design notes 9.4).
 
 7. Area
 =======
@@ -743,24 +814,29 @@ less densely, so the figure is a floor rather than a bound.
 
 The curves are drawn by scripts/datasheet_plots.py (``make curves
 RUN=FOLDER``) from the printed figures of the model bench at the five
-corners and the butterfly sweeps of the rsnm bench, read from the folders
-of CI-1224 (its folder build/signoff/ottram); the script writes the PNG
-files of doc/.
+corners and the butterfly sweeps of the rsnm bench; the script writes the
+PNG files of doc/. The model curves were drawn from the model bench's
+sim-1225 runs, the butterfly from CI-1224 (the same seeds drew it again
+unchanged from rsnm runs at tt and sf on 25 December 2026).
 
 .. figure:: read_access.png
    :width: 70%
 
-   Read access against supply: the model at each corner's process and
-   temperature (lines, model) and the extracted macro at the corner's own
+   Read access against supply (sim-1225): the model at each corner's
+   process and temperature (lines, model; dots at the four supplies run),
+   its measured clock to WL (dashed, a transistor transient of the
+   sequencer and rowdec), and the extracted macro at the corner's own
    supply (circles, extracted). The dotted line is the 12 ns limit, which
    the specification sets at ss and 1.35 V.
 
 .. figure:: bit_failure.png
    :width: 70%
 
-   Bit-failure probability against supply (model). Values below 1e-30,
-   printed as 0 by the bench, are drawn on 1e-30. The model's write
-   margins are pessimistic (section 6.3).
+   Worst margin of a bit in sigma against supply (sim-1225, model; the
+   four supplies run are marked, the lines only join them). The grey lines
+   are the sampled ranges, 1.88 sigma for the read's 32 samples and 1.56
+   sigma for the writes' 16; above them the samples only bound the
+   failure probability (section 6.3).
 
 .. figure:: butterfly.png
    :width: 50%

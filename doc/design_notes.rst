@@ -667,3 +667,123 @@ the sequencer's own window gates close later.
 write sets it (datasheet section 6.3); the transistor rows hold the
 write.
 
+
+11. Hold and the model
+======================
+
+11.1 Hold current counted at VSSA alone
+---------------------------------------
+*Failed.* The hold bench took the array's current out of VSSA alone
+(0.031 nA/bit at ff in CI-1224), and its lone cell and the array_hold
+bench held every bitline high, which the macro never does.
+
+*Cause.* Every bitline is held low between accesses. The leakage from
+VVSS, which rowdec holds high from VDD, through M10, X and M9 leaves the
+array through the bitlines into the column I/O's pull-downs and never
+reaches VSSA.
+
+*Fix.* Every hold bench holds the bitlines low as the macro does and
+takes the array's current where it is fed, VDDA and the 16 VVSS lines
+(scripts/array_hold_bench.py writes both decks). In the macro no source
+may stand between blocks, so each VVSS line's current is read off the
+drain currents of rowdec's XM15, XM9 and XM10 (the BSIM4 instance terms
+id, ibd, igidl and isub). That reading was checked once against 0 V
+ammeters between rowdec, coldrv, colio and the array in a copy of the
+macro top outside the repository (hold at ff). The bitline readings
+equalled the ammeters to six digits; the VVSS reading was 1.4% below
+them, 5.9 pA in every row alike, so the array figure reads 0.5% low. The
+only other devices on the line are the gates of XM17 and XM18, whose
+charge still moves 4 us into hold while the node between the two off
+PMOS of the WL driver settles; the instance terms do not include it. The
+ammeters' balance, VDDA and VVSS in against VSSA, BL, WL, WLA and WLB
+out, closed within 0.44%. The low lines were not read off their drivers:
+on the WLA lines the drain current of the on NMOS, with microvolts across
+it, came out up to 2.7 times the ammeter's. The array_hold bench meters the
+sources of its own line drivers instead and closes its balance within
+0.2%. The hold bench also integrates with Gear: with the trapezoidal rule
+its 20 ns hold steps rang from point to point on the clock input, 150 uA
+either way on VDD. The trapezoidal averages were within 1% of Gear's (the
+VVSS current within 1.8%), and Gear costs 30 s more a run.
+
+The figures below come from ``signoff sim signoff/ottram.toml hold
+--corner ff``, ``signoff sim signoff/array.toml array_hold --corner C`` at
+tt and ss, and the whole ``signoff run signoff/array.toml`` at ff
+(extracted array, runs of 25 December 2026).
+
+==============================================  =============  ======  ======
+figure                                          ff             tt      ss
+==============================================  =============  ======  ======
+hold: array, VDDA and VVSS, nA/bit              0.0342
+hold: of which the VVSS lines, nA/bit           0.0130
+hold: out of VSSA alone, nA/bit                 0.0305
+hold: whole macro, VDD and VDDA, nA/bit         0.450
+hold: lone cell storing 1 / 0, nA               0.028 / 0.038
+array_hold: VDDA and VVSS, nA/bit               0.0291         0.0087  0.0073
+array_hold: of which the VVSS lines, nA/bit     0.0084         0.0038  0.0031
+array_hold: out of VSSA alone, nA/bit           0.0270         0.0087  0.0073
+array_hold: balance, in less out, % of in       0.02           0.20    0.16
+==============================================  =============  ======  ======
+
+The whole macro's standby at ff is 115 nA, 110 of them on VDD: the
+periphery, not the array, sets the standby current.
+
+11.2 Read edge of the sequencer bench taken from the write
+----------------------------------------------------------
+*Failed.* The sequencer bench's margin_sae_wlen read -36 ns at ss and
+1.2 V.
+
+*Cause.* Its read edges were searched from 120 ns, 5 ns before the read's
+clock edge. At 1.2 V the write's WLEN falls 47.7 ns after its own edge, at
+122.7 ns, and the measure took that fall for the read's.
+
+*Fix.* Every read edge is searched from the read's own clock edge at
+125 ns, and the bench prints the read's WL width, wlen_read_ns, which a
+fall of the write would make negative. It also prints tap_ns, the mean
+delay of one tap from tap 1 to tap 10 of the write (kit cells, 10 fF and
+15 fF loads; ``signoff sim benches/blocks.toml seq --corner C``, the
+last with ``--at vdd=1.2``).
+
+=============================  =====  =====  =====  ==========
+figure                         tt     ss     ff     ss, 1.2 V
+=============================  =====  =====  =====  ==========
+tap_ns                         0.787  1.749  0.493  4.454
+margin_sae_wlen, ns            0.88   1.91   0.56   4.73
+wlen_read_ns                   3.80   8.42   2.38   21.62
+margin_rest, ns                40.8   29.8   44.2   0.037
+=============================  =====  =====  =====  ==========
+
+At 1.2 V the last tap still falls only 0.037 ns before the next edge
+(margin_rest), as the design review traced.
+
+11.3 Failure probability beyond its samples
+-------------------------------------------
+*Failed.* The model quoted bit-failure probabilities from normal fits of
+16 and 32 mismatch samples taken 13 to 38 sigma out, and printed 0 below
+double precision; the datasheet drew them on a 1e-30 floor.
+
+*Cause.* 16 samples resolve a tail down to about 1.6 sigma; a normal fit
+carried further says nothing the samples bear out, and the sequencer that
+sets the write windows carries no mismatch.
+
+*Fix.* The model quotes each margin as its distance from zero in sigma
+with its sample count, and a probability only as the bound the samples
+allow (Clopper-Pearson at 95%, 8.9% for 32 samples and 17% for 16 with
+none failing). The datasheet's model section also states that the clock
+to WL, 83 to 87% of the modelled access, is a measured transistor delay,
+and that the bitline term is the model's only equation.
+
+11.4 Tap columns at fixed places
+--------------------------------
+*Latent.* The array script placed its tap columns after columns 4 and 10
+whatever the array's width: at 32 columns a diffusion would lie 36.95 um
+from a tap contact, against the kit's latch-up reach of 15 um (LU.2 and
+LU.3 in Magic's sky130A.tech, from the tap's contact).
+
+*Fix.* The script places as few tap columns as keep every diffusion
+within that reach of a tap contact of its kind, with the gaps as even as
+the edges that share no VVSS contact allow, and asserts the reach on the
+drawn positions. The 16 x 16 array keeps its taps after columns 4 and 10
+(the GDS is unchanged, checked with KLayout's layout compare; worst
+10.19 um) and passes ``signoff run signoff/array.toml`` whole. At 32
+columns the taps go after columns 6, 12, 18 and 24 (worst 12.38 um), at
+64 columns after every sixth to eighth (13.11 um).

@@ -15,10 +15,15 @@ The halves of the cell are mirror images but for the cross-couple straps,
 which cross on metal 1 at two heights.
 
 Tap columns (nwell tap to VDDA, substrate tap to VSSA) stand at both ends of
-every row and after columns 4 and 10, at edges that share no VVSS contact;
-no diffusion lies more than 11 um from a tap.
+every row and between columns, at edges that share no VVSS contact (after an
+even column). Their places follow from the kit's latch-up reach: as few tap
+columns as keep every diffusion within TAP_REACH of a tap contact of its
+kind, spread as evenly as those edges allow. In the 16 x 16 array they stand
+after columns 4 and 10, and no diffusion lies more than 10.2 um from a tap
+contact of its kind.
 """
 
+import functools
 import sys
 
 import klayout.db as db
@@ -44,7 +49,12 @@ NPC = (95, 20)
 W = 3.51
 H = 3.68
 T = 1.08
-TAPS_AFTER = (4, 10)
+
+# latch-up reach
+# The kit's rules LU.2 and LU.3 (Magic's sky130A.tech) keep every N
+# diffusion less than 15 um from a substrate tap and every P diffusion less
+# than 15 um from an nwell tap, measured from the tap's contact.
+TAP_REACH = 15.0
 
 # row lines on metal 1
 WL_RAIL = (0.30, 0.53)
@@ -241,18 +251,66 @@ def draw(layout, name, shapes):
     return cell
 
 
-def column_origins(columns):
+def tap_columns(columns, most):
+    """Columns after which a tap column stands: the fewest that leave no
+    more than most cells between two taps, with the largest gap as small
+    as it can be and the gaps as even as they can be. A tap may stand only
+    after an even column, where the neighbours share no VVSS contact."""
+    legal = range(0, columns - 1, 2)
+
+    @functools.lru_cache(maxsize=None)
+    def best(start):
+        # (taps, largest gap, sum of squared gaps, taps after) from column start
+        if columns - start <= most:
+            return (0, columns - start, (columns - start) ** 2, ())
+        options = []
+        for c in legal:
+            gap = c + 1 - start
+            if c >= start and gap <= most:
+                taps, largest, squares, after = best(c + 1)
+                options.append((taps + 1, max(largest, gap), squares + gap * gap, (c,) + after))
+        if not options:
+            raise ValueError(f"no tap placement leaves at most {most} cells between taps")
+        return min(options)
+
+    return list(best(0)[3])
+
+
+def column_origins(columns, taps_after):
     """Left edges of the cell columns and of the tap columns."""
     cells, taps = [], [0.0]
     x = T
     for c in range(columns):
         cells.append(x)
         x += W
-        if c in TAPS_AFTER and c != columns - 1:
+        if c in taps_after:
             taps.append(x)
             x += T
     taps.append(x)
     return cells, taps
+
+
+def span(boxes, x, mirrored):
+    """x ranges of boxes drawn in a cell at x, mirrored or not."""
+    return [(x + W - right, x + W - left) if mirrored else (x + left, x + right)
+            for left, _, right, _ in boxes]
+
+
+def tap_distance(cells, taps):
+    """Largest distance from any diffusion to the nearest tap contact of its
+    kind, P diffusion (in the nwell) to an nwell tap and N diffusion to a
+    substrate tap, within one row; rows repeat it mirrored."""
+    worst = 0.0
+    for well, contact in ((True, TAP_COLUMN[LICON][1]), (False, TAP_COLUMN[LICON][0])):
+        diffusions = [box for box in CELL[DIFF] if (box[1] >= CELL[NWELL][0][1]) == well]
+        for c, x in enumerate(cells):
+            for (left, right), (_, bottom, _, top) in zip(span(diffusions, x, c % 2 == 1), diffusions):
+                nearest = min(
+                    (max(0.0, t + contact[0] - right, left - t - contact[2]) ** 2
+                     + max(0.0, contact[1] - top, bottom - contact[3]) ** 2) ** 0.5
+                    for t in taps)
+                worst = max(worst, nearest)
+    return worst
 
 
 def array(rows, columns, name):
@@ -261,7 +319,11 @@ def array(rows, columns, name):
     bitcell = draw(layout, "sedf10t", CELL)
     tap = draw(layout, "sedf10t_tap", TAP_COLUMN)
     top = layout.create_cell(name)
-    cells, taps = column_origins(columns)
+    # as many cells between taps as the reach allows from the nearer contact
+    most = int(2 * (TAP_REACH - (T - TAP_COLUMN[LICON][0][2])) // W)
+    cells, taps = column_origins(columns, tap_columns(columns, most))
+    reach = tap_distance(cells, taps)
+    assert reach < TAP_REACH, f"a diffusion lies {reach:.2f} um from its tap, over {TAP_REACH} um"
 
     # odd rows flipped, odd columns mirrored
     def place(cell, x, r, mirrored):

@@ -1,21 +1,28 @@
 # ----------------------------------------------------------------------------
 # ottram_model.py  read access and bit-failure model of Ottram
 # ----------------------------------------------------------------------------
-"""Read access time and bit-failure probability of the macro against supply.
+"""Read access time and margins in sigma of the macro against supply.
 
     t_access = t_clk_to_wl + t_bl + t_sense + t_out
     t_bl     = C_BL * dV_trip / I_read,    dV_trip = V_pre - V_trip
-    P_fail   = Phi(-mean / sigma)           of each margin over mismatch
+    z        = mean / sigma                 of each margin over mismatch
 
-Every parameter comes from block simulations at one corner. I_read is the
-cell's read-port current, with the drop on its VVSS, averaged over the
-bitline's swing so that C_BL * dV_trip / I_read is the exact discharge time
-of a constant capacitance. Times are in seconds, currents in amperes.
+t_bl is the model's only equation. t_clk_to_wl (84 to 85% of the access),
+t_sense and t_out are delays measured in transistor transients of the
+sequencer, decoder and sense at the same corner and supply, and enter the
+sum as they are. I_read is the cell's read-port current, with the drop on
+its VVSS, averaged over the bitline's swing so that C_BL * dV_trip / I_read
+is the exact discharge time of a constant capacitance.
+
+A margin's failure probability is quoted as its distance from zero in
+sigma with its sample count. The samples resolve a tail down to about one
+in count + 1; beyond that a probability is only given as the bound that the
+count of failing samples allows. Times are in seconds, currents in amperes.
 """
 
 import numpy as np
 from scipy.integrate import trapezoid
-from scipy.stats import norm
+from scipy.stats import beta, norm
 
 
 class ModelError(ValueError):
@@ -89,6 +96,13 @@ def access_time(t_clk_to_wl, t_bl, t_sense, t_out):
     return np.asarray(t_clk_to_wl) + np.asarray(t_bl) + np.asarray(t_sense) + np.asarray(t_out)
 
 
+def measured_share_pct(t_clk_to_wl, t_bl, t_sense, t_out):
+    """Share of the access that is t_clk_to_wl, in percent, and share that
+    is the bitline equation."""
+    total = float(access_time(t_clk_to_wl, t_bl, t_sense, t_out))
+    return 100.0 * float(t_clk_to_wl) / total, 100.0 * float(t_bl) / total
+
+
 def error_pct(model, transistor):
     """|model - transistor| / transistor, in percent."""
     transistor = float(_positive("transistor figure", transistor))
@@ -108,24 +122,36 @@ def read_margins(t_sae_close, t_clk_to_wl, t_bl, t_skew):
         float(_positive("t_clk_to_wl", t_clk_to_wl)) + t_bl + float(_positive("t_skew", t_skew)))
 
 
-def failure_probability(margins, extra_sigma=0.0):
-    """Phi(-mean/sigma) of a normal fit to the margins; extra_sigma adds an
-    independent spread such as noise."""
+def margin_sigma(margins, extra_sigma=0.0):
+    """Distance of the margins' mean from zero in units of their sample
+    sigma; extra_sigma adds an independent spread such as noise."""
     margins = _finite("margins", margins)
     if margins.ndim != 1 or margins.size < 3:
-        raise ModelError("a normal fit needs three margins or more")
+        raise ModelError("a margin in sigma needs three samples or more")
     sigma = np.sqrt(np.var(margins, ddof=1) + float(extra_sigma) ** 2)
     if not sigma > 0:
         raise ModelError("the margins have no spread")
-    return float(norm.cdf(-margins.mean() / sigma))
+    return float(margins.mean() / sigma)
 
 
-def bit_failure(probabilities):
-    """A bit fails if any of its independent margins fails."""
-    probabilities = _finite("probabilities", probabilities)
-    if np.any((probabilities < 0) | (probabilities > 1)):
-        raise ModelError("a probability lies outside 0 to 1")
-    return float(1.0 - np.prod(1.0 - probabilities))
+def sampled_sigma(count):
+    """Sigma reached by the most extreme of count samples: the tail of
+    probability 1 / (count + 1)."""
+    if int(count) != count or count < 1:
+        raise ModelError(f"a sample count must be a positive integer, got {count}")
+    return float(norm.ppf(count / (count + 1.0)))
+
+
+def failure_bound(failures, count, confidence=0.95):
+    """Upper bound on a failure probability from failures in count samples
+    (Clopper-Pearson); 1 - (1 - confidence)^(1/count) for none."""
+    if int(count) != count or count < 1 or int(failures) != failures or not 0 <= failures <= count:
+        raise ModelError(f"{failures} failures in {count} samples is no count")
+    if not 0 < confidence < 1:
+        raise ModelError(f"confidence {confidence} is not between 0 and 1")
+    if failures == count:
+        return 1.0
+    return float(beta.ppf(confidence, failures + 1, count - failures))
 
 
 def noise_sigma_time(v_noise, slope):

@@ -34,9 +34,6 @@ import butterfly  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 LIMITS = ROOT / "signoff" / "ottram.limits.toml"
-# P_fail below this is drawn on it: the normal fit gives 0 in double precision
-# for margins of more than about 38 sigma.
-FLOOR = 1e-30
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SIZE = (4.6, 3.2)
 DPI = 110
@@ -104,13 +101,16 @@ def read_access(spec, out):
     for corner, log in logs.items():
         values = figures(log)
         curve = supply_curve(values, log, "t_access_", "_ns")
-        line, = axes.plot(curve[:, 0], curve[:, 1], marker=".", label=f"model, {corner}")
+        measured = supply_curve(values, log, "t_clk_to_wl_", "_ns")
+        line, = axes.plot(curve[:, 0], curve[:, 1], marker="o", markersize=3, label=corner)
+        axes.plot(measured[:, 0], measured[:, 1], linestyle="--", linewidth=0.8, color=line.get_color())
         axes.plot(supplies[corner], figure(values, "t_access_transistor_ns", log),
-                  "o", color=line.get_color(), markerfacecolor="none")
+                  "o", color=line.get_color(), markerfacecolor="none", markersize=7)
     axes.axhline(12.0, color="0.4", linestyle=":", linewidth=1)
     axes.set_xlabel("supply (V)")
     axes.set_ylabel("read access (ns)")
-    axes.set_title("Read access: model lines, extracted macro circles", fontsize=9)
+    axes.set_title("Read access: model (dots, supplies run), its measured clock to WL\n"
+                   "(dashed), extracted macro (circles)", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     fig.tight_layout()
@@ -121,17 +121,25 @@ def read_access(spec, out):
 def bit_failure(spec, out):
     logs = corner_logs(spec, "model")
     fig, axes = plt.subplots(figsize=SIZE)
+    ranges = {}
     # corners with equal figures overlap; each keeps its own marker
     for (corner, log), marker in zip(logs.items(), "os^vD"):
         values = figures(log)
-        curve = supply_curve(values, log, "p_fail_", "")
-        axes.semilogy(curve[:, 0], np.maximum(curve[:, 1], FLOOR), marker=marker,
-                      markerfacecolor="none", label=corner)
+        curve = supply_curve(values, log, "bit_z_", "")
+        axes.plot(curve[:, 0], curve[:, 1], marker=marker, markerfacecolor="none", label=corner)
+        for kind in ("read", "write"):
+            ranges[kind] = (int(figure(values, f"{kind}_samples", log)),
+                            figure(values, f"{kind}_sampled_sigma", log))
+    for (kind, (count, sigma)), style in zip(sorted(ranges.items()), (":", "--")):
+        axes.axhline(sigma, color="0.4", linestyle=style, linewidth=1,
+                     label=f"sampled range, {kind} ({count})")
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("supply (V)")
-    axes.set_ylabel("bit-failure probability")
-    axes.set_title(f"Bit-failure probability (model); below {FLOOR:.0e} drawn on it", fontsize=8)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3, which="both")
+    axes.set_ylabel("worst margin of a bit (sigma)")
+    axes.set_title("Margin in sigma, worst of read, write 0 and write 1 (model);\n"
+                   "points are the supplies run", fontsize=8)
+    axes.legend(fontsize=6)
+    axes.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "bit_failure.png", dpi=DPI)
     plt.close(fig)

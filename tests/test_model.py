@@ -80,41 +80,79 @@ def test_error_needs_a_transistor_figure():
         model.error_pct(10e-9, 0.0)
 
 
-# margins and failure probability
-def test_failure_probability_of_one_sigma():
+def test_measured_share_of_the_access():
+    # 8 of 10 ns clock to WL, 0.5 ns of bitline
+    share_wl, share_bl = model.measured_share_pct(8e-9, 0.5e-9, 1.2e-9, 0.3e-9)
+    assert share_wl == pytest.approx(80.0)
+    assert share_bl == pytest.approx(5.0)
+    share_wl, share_bl = model.measured_share_pct(0.5e-9, 8e-9, 1.2e-9, 0.3e-9)
+    assert (share_wl, share_bl) == pytest.approx((5.0, 80.0))
+    with pytest.raises(model.ModelError):
+        model.measured_share_pct(8e-9, float("nan"), 1.2e-9, 0.3e-9)
+
+
+# margins in sigma and their bounds
+def test_margin_of_one_sigma():
     # mean 1, sample sigma 1
-    assert model.failure_probability([0.0, 1.0, 2.0]) == pytest.approx(0.158655, rel=1e-4)
+    assert model.margin_sigma([0.0, 1.0, 2.0]) == pytest.approx(1.0)
+    assert model.margin_sigma([0.0, 2.0, 4.0]) == pytest.approx(1.0)
+    assert model.margin_sigma([1.0, 2.0, 3.0]) == pytest.approx(2.0)
 
 
-def test_failure_probability_of_a_negative_mean():
-    assert model.failure_probability([-2.0, -1.0, 0.0]) == pytest.approx(0.841345, rel=1e-4)
+def test_margin_of_a_negative_mean_is_negative():
+    assert model.margin_sigma([-2.0, -1.0, 0.0]) == pytest.approx(-1.0)
 
 
-def test_noise_widens_the_fit():
-    # sigma sqrt(1 + 1) for a mean of 1
-    assert model.failure_probability([0.0, 1.0, 2.0], extra_sigma=1.0) == pytest.approx(
-        0.5 * math.erfc(1.0 / 2.0), rel=1e-4)
+def test_noise_widens_the_spread():
+    # sigma sqrt(1 + 3) for a mean of 1
+    assert model.margin_sigma([0.0, 1.0, 2.0], extra_sigma=math.sqrt(3.0)) == pytest.approx(0.5)
 
 
-def test_failure_probability_refuses_garbled_margins():
+def test_margin_sigma_refuses_garbled_margins():
     with pytest.raises(model.ModelError):
-        model.failure_probability([1.0, float("nan"), 2.0])
+        model.margin_sigma([1.0, float("nan"), 2.0])
     with pytest.raises(model.ModelError):
-        model.failure_probability([1.0, 2.0])
+        model.margin_sigma([1.0, 2.0])
     with pytest.raises(model.ModelError):
-        model.failure_probability([1.0, 1.0, 1.0])
+        model.margin_sigma([1.0, 1.0, 1.0])
+
+
+def test_sampled_range_grows_with_the_count():
+    # the most extreme of 1 sample sits at the median, of 19 at 1.645 sigma
+    assert model.sampled_sigma(1) == pytest.approx(0.0, abs=1e-12)
+    assert model.sampled_sigma(19) == pytest.approx(1.6449, rel=1e-4)
+    assert model.sampled_sigma(16) < model.sampled_sigma(32)
+    with pytest.raises(model.ModelError):
+        model.sampled_sigma(0)
+    with pytest.raises(model.ModelError):
+        model.sampled_sigma(2.5)
+
+
+def test_bound_of_no_failure_is_the_rule_of_three():
+    # 1 - 0.05^(1/n): 0.171 for 16 samples, 0.0894 for 32, about 3/n
+    assert model.failure_bound(0, 16) == pytest.approx(1 - 0.05 ** (1 / 16))
+    assert model.failure_bound(0, 32) == pytest.approx(0.08945, rel=1e-3)
+    assert model.failure_bound(0, 300) == pytest.approx(3.0 / 300, rel=0.01)
+
+
+def test_bound_rises_with_the_failures():
+    # one failure in 10: the Clopper-Pearson upper limit is 0.3942
+    assert model.failure_bound(1, 10) == pytest.approx(0.3942, rel=1e-3)
+    assert model.failure_bound(1, 10) > model.failure_bound(0, 10)
+    assert model.failure_bound(10, 10) == 1.0
+
+
+def test_bound_refuses_a_garbled_count():
+    for failures, count in ((-1, 10), (11, 10), (1, 0), (0.5, 10)):
+        with pytest.raises(model.ModelError):
+            model.failure_bound(failures, count)
+    with pytest.raises(model.ModelError):
+        model.failure_bound(0, 10, confidence=1.5)
 
 
 def test_read_margins_are_sae_close_less_the_path():
     margins = model.read_margins(14e-9, 8e-9, [0.5e-9, 1.0e-9], 0.4e-9)
     assert margins == pytest.approx([5.1e-9, 4.6e-9])
-
-
-def test_bit_fails_on_either_margin():
-    assert model.bit_failure([0.1, 0.2]) == pytest.approx(0.28)
-    assert model.bit_failure([0.2, 0.1]) == pytest.approx(0.28)
-    with pytest.raises(model.ModelError):
-        model.bit_failure([0.1, 1.5])
 
 
 def test_noise_in_time_is_voltage_over_slope():
