@@ -8,8 +8,9 @@
 
 * simulator
 * KLU roughly halves the run time of the 4,000-transistor macro. Device
-* bypass stays off and the reading benches cap the step at 0.25 ns: in
-* steps of 0.7 ns the sense latch could land on its other state.
+* bypass stays off. benches/stepping.py holds the step fine while the
+* sequencer works: in steps of 0.7 ns the sense latch could land on its
+* other state.
 .option klu bypass=0
 
 * supplies

@@ -52,6 +52,11 @@ SEQUENCER_SPAN_NS = {1.2: 48.0, 1.35: 26.0, 1.5: 18.0, 1.65: 14.0}
 MACRO_CLOCK_NS = 10.0
 MACRO_STOP_NS = 30.0
 MACRO_ROW = 6
+
+# step limit of the timing decks
+# With 0.25 ns steps the kit gates' edges come out late, by about a tenth of
+# a tap a tap at ss (design notes 12); 0.05 ns times them to a few ps.
+STEP_NS = 0.05
 READ_STIMULUS = ROOT / "build" / "stim" / "read.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
@@ -270,7 +275,7 @@ def timing_deck(vdd, loads):
                                    for bit in range(4)))
     half = vdd / 2
     lines += [".option klu bypass=0",
-              f".tran 0.25n {clock + SEQUENCER_SPAN_NS[vdd]}n 0 0.25n",
+              f".tran {STEP_NS}n {clock + SEQUENCER_SPAN_NS[vdd]}n 0 {STEP_NS}n",
               ".save v(in_clk) v(wl6) v(sae) v(bl0)",
               f".meas tran clk when v(in_clk)={half} rise=1",
               f".meas tran wl_open  when v(wl6)={half} rise=1",
@@ -413,7 +418,7 @@ def write_deck(vdd, windows, loads, count):
     high90 = 0.9 * vdd
     stop = clock + windows["wl"][1] * 1e9 + 2
     lines += [".option klu bypass=0",
-              f".tran 0.25n {stop:.3f}n 0 0.25n",
+              f".tran {STEP_NS}n {stop:.3f}n 0 {STEP_NS}n",
               ".save v(wla0) v(wlb4) " + " ".join(
                   f"v(xw0_{k}.qb) v(xw4_{k}.q)" for k in range(count)),
               f".meas tran wla_close when v(wla0)={half} fall=1",
@@ -499,7 +504,7 @@ def macro_deck(vdd):
     lines.append(".ic " + " ".join(f"v(xmacro.xsense{bit}.latch)=0 v(xmacro.xsense{bit}.latch_bar)={vdd}"
                                    for bit in range(4)))
     half = vdd / 2
-    lines += [f".tran 1n {MACRO_STOP_NS}n 0 0.25n uic",
+    lines += [f".tran 1n {MACRO_STOP_NS}n 0 {STEP_NS}n uic",
               ".save v(in_clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xmacro.wl6) v(xmacro.bl0)"
               " v(xmacro.sae) v(xmacro.xsense0.latch)"]
     for bit in range(4):

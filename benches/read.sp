@@ -4,10 +4,12 @@
 * Row 6 stores zeros in all 16 cells, so all of its read buffers pull on one
 * VVSS driver; row 9 stores ones. Cycles 1 to 3 move every DOUT bit, and the
 * access time is the worst clock-to-DOUT delay over those 12 edges.
+* benches/stepping.py runs the deck with the step held at 0.05 ns while the
+* sequencer works, so the edges of the access are timed to a few ps.
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/read.spice
 
-.tran 1n {t_end} 0 0.25n uic
+.tran 1n {t_end} 0 2n uic
 .save v(in_clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vvss6_read) v(xmacro.wl6)
 
 * clock to DOUT

@@ -7,7 +7,8 @@ time after it and after every clock edge. Elsewhere the deck's own .tran
 limit holds, so the idle part of each cycle is taken in long steps.
 
 The sequencer's own nets decide where the fine limit holds (--watch, busy and
-the last tap), so it follows the access at every corner and supply: at ss
+the last tap, and a guard after each rising clock edge), so it follows the
+access at every corner and supply: at ss
 and 1.2 V, where the chain runs for most of the period, nearly every step is
 fine. The limit is applied through the shared library's synchronisation
 callback, which may shorten the step that ngspice has chosen and never
@@ -61,8 +62,9 @@ class StepWindow:
     """Where the fine limit holds, from the levels at each accepted point.
 
     A watched net above a tenth of VDD holds the limit, and so does the
-    guard time after it falls; a clock crossing half of VDD in either
-    direction starts a guard time too."""
+    guard time after it falls; the clock rising through half of VDD starts a
+    guard time too, which covers the input flops and the capture flops until
+    the sequencer's start flop is up. The falling edge times nothing."""
 
     def __init__(self, fine, guard, vdd):
         self.fine = fine
@@ -75,7 +77,7 @@ class StepWindow:
 
     def accepted(self, time, clock, watched):
         high = clock > 0.5 * self.vdd
-        if self.clock_high is not None and high != self.clock_high:
+        if self.clock_high is False and high:
             self.until = max(self.until, time + self.guard)
         self.clock_high = high
         if any(level > 0.1 * self.vdd for level in watched):
@@ -284,7 +286,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
     parser.add_argument("--fine", default="0.25n", help="step limit while the macro works")
-    parser.add_argument("--guard", default="4n", help="time the limit holds after a net falls or the clock moves")
+    parser.add_argument("--guard", default="3n", help="time the limit holds after a net falls or the clock rises")
     parser.add_argument("--clock", default="in_clk")
     parser.add_argument("--watch", default="xmacro.xseq.busy,xmacro.xseq.tap_10")
     args = parser.parse_args(argv[1:])

@@ -787,3 +787,70 @@ drawn positions. The 16 x 16 array keeps its taps after columns 4 and 10
 10.19 um) and passes ``signoff run signoff/array.toml`` whole. At 32
 columns the taps go after columns 6, 12, 18 and 24 (worst 12.38 um), at
 64 columns after every sixth to eighth (13.11 um).
+
+12. Step control and run time
+=============================
+
+12.1 Steps that time the kit gates late
+---------------------------------------
+*Failed.* Every macro bench capped its step at 0.25 ns (4.2). Against a
+reference run with 0.05 ns steps and tight tolerances (trtol = 1, chgtol
+= 1e-16 C), the capped runs timed the sequencer late. In the read bench at
+tt the access read 4.944 ns against 4.789 ns, and the VVSS drop 33.1 mV
+against 19.5 mV. In the first write of the pattern at ss the chain's last
+tap rose 1.12 ns late (about 0.11 ns a tap) and WL fell 1.19 ns late. A
+0.1 ns cap gave the same access at tt as 0.25 ns (4.946 ns), so halving
+the cap had hidden the error rather than shown it.
+
+*Cause.* A kit gate's edge takes about 0.3 ns at ss, and a 0.25 ns step
+puts one or two points on it; the trapezoidal rule then overshoots (tap 4
+reached 1.388 V on a 1.35 V supply) and each edge comes out late. The
+truncation-error test cannot ask for a shorter step, because the default
+charge tolerance (1e-14 C) exceeds the whole swing of these nodes. A
+tighter charge tolerance over the whole run, with the cap lifted to 2 ns,
+came nearer (chgtol = 1e-15 C: 4.837 ns at tt, tap 10 0.24 ns late at ss)
+but took more steps than the capped run and rejected a quarter of them.
+
+*Fix.* benches/stepping.py runs each macro deck in ngspice's shared
+library and shortens any step that ngspice proposes while the sequencer is
+busy (its busy net or its last tap above a tenth of VDD), for 3 ns after,
+and for 3 ns after each rising clock edge; elsewhere the step may grow to
+the deck's own limit (2 ns, 20 ns in the half-select hold). The benches
+that time edges (read, order, and the model's decks) take 0.05 ns there:
+every edge of the first write at ss then falls within 25 ps of the
+reference, and the orderings within 6 ps. The read access at ss is
+10.12 ns, where the capped bench gave 10.71 ns. The benches judged on
+bits and averages (checkerboard, pattern, power, half_select) keep
+0.25 ns while the sequencer works, the accuracy of the capped runs, since
+0.05 ns there would cost 2.3 times the capped run's steps.
+
+12.2 Idle cycles at the step cap
+--------------------------------
+*Cost.* With the cap held through the whole period, about 160 of the 225
+steps of a cycle at tt fell in its idle part.
+
+*Fix.* The stepping runner above. Against the capped decks, on the same
+netlists (``signoff sim``, extracted array): the read bench at tt read its
+access within 2.5 ps and its VVSS drop within 0.03 mV in 85 s instead of
+143 s; the pattern at ss and sf read all 152 bits exactly as the capped
+runs did, and its run at ss took 1,909 s against 2,342 s beside it, so
+the gain at ss, where the access fills half the period, is a fifth. The
+orderings that the pattern printed moved by up to 0.20 ns between the two
+(up to 0.05 ns at sf and 0.20 ns at ss), within the capped run's own error above,
+so they now come from the order bench at 0.05 ns.
+
+12.3 Half-select excursion and the idle steps
+---------------------------------------------
+*Open.* The half_select figure at ss moved with the step control between
+runs that differ only outside the write windows: 8.22% of VDD with a
+20 ns cap throughout (CI of c178ec6), 7.41% with a fine window that also
+held after each falling clock edge, and 8.57% with the present control;
+a 0.05 ns step in the windows gave 8.57% to six digits, so the write
+itself is resolved and the spread comes from how the idle periods before
+it are taken. The whole extraction, couplings kept, gave 8.71% at ss
+against 8.57% for the reduced one (R7). The column driver's dip on a WLA
+column at ss over 30 samples (block bench, schematic) spans 4.32 to 5.39%
+of VDD against 4.85% without mismatch (sigma 0.30%), so mismatch adds
+about 0.5% to the worst of 30 (R2). The present figure, 8.57%, and the
+mismatch share together leave 0.9% of VDD to the limit; the present
+control gives the highest of the three step controls.

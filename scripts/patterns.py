@@ -84,6 +84,18 @@ def pattern():
     return "one full row, one word in every other row, both polarities", lines
 
 
+def order():
+    """The pattern's first write (word 0 of row 10, WLB on column 0 and WLA on
+    columns 4, 8 and 12) and its first read of the same word, back to back,
+    from the pattern's own initial state."""
+    writes = pattern_writes()
+    init = flipped_init(random_rows(), writes)
+    row, word, data = writes[0]
+    lines = [f"init {r} {v:04x}" for r, v in enumerate(init)]
+    lines += [f"W {row} {word} {data:x}", f"R {row} {word} {data:x}"]
+    return "the pattern's first write and read, for the orderings of the access", lines
+
+
 def read_access():
     """Row 6 stores all zeros (QB = 1 in all 16 cells, the largest VVSS current),
     row 9 all ones; reads alternate between them so DOUT moves both ways."""
@@ -143,6 +155,7 @@ def half_select():
 PATTERNS = {
     "checkerboard": checkerboard,
     "pattern": pattern,
+    "order": order,
     "read": read_access,
     "power": power,
     "hold": hold,

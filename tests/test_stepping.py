@@ -60,14 +60,15 @@ def test_a_net_below_a_tenth_of_vdd_holds_nothing():
     assert steps.limit(11 * NS, 2 * NS) == pytest.approx(0.25 * NS)
 
 
-@pytest.mark.parametrize("levels", [(0.0, 1.5), (1.5, 0.0)])
-def test_both_clock_edges_start_a_guard(levels):
+def test_a_rising_clock_starts_a_guard_and_a_falling_one_does_not():
     steps = window()
-    steps.accepted(10 * NS, clock=levels[0], watched=[0.0])
+    steps.accepted(10 * NS, clock=0.0, watched=[0.0])
     assert steps.limit(10 * NS, 2 * NS) == pytest.approx(2 * NS)
-    steps.accepted(50 * NS, clock=levels[1], watched=[0.0])
+    steps.accepted(50 * NS, clock=1.5, watched=[0.0])
     assert steps.limit(53 * NS, 2 * NS) == pytest.approx(0.25 * NS)
     assert steps.limit(54.5 * NS, 2 * NS) == pytest.approx(2 * NS)
+    steps.accepted(75 * NS, clock=0.0, watched=[0.0])
+    assert steps.limit(75.5 * NS, 2 * NS) == pytest.approx(2 * NS)
 
 
 def test_a_step_already_fine_is_never_lengthened():
@@ -175,9 +176,9 @@ def test_fine_steps_cover_the_pulses(tmp_path):
     result = run_pulse(tmp_path, "busy")
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    # four pulses of about 22 ns each, plus 2 ns after each clock edge, at 0.25 ns
+    # four pulses of about 21 ns each and a 2 ns guard, at 0.25 ns
     fine = float(values["fine_steps"])
-    assert 4 * 22 / 0.25 <= fine <= 4 * 30 / 0.25
+    assert 4 * 22 / 0.25 <= fine <= 4 * 28 / 0.25
     assert float(values["steps"]) < fine + 4 * 80 / 2
     assert abs(float(values["v_end"])) < 1e-3
 
