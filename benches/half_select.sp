@@ -7,8 +7,9 @@
 * last write keeps the clock high for 15 us. Every other cell of the array is
 * watched from the first edge to the end, and the largest excursion of Q or
 * QB from its rail is printed as a share of VDD.
-* benches/stepping.py runs the deck with the step held at 0.25 ns while the
-* sequencer works, and up to the .tran limit while it idles.
+* benches/stepping.py runs the deck with the step held at 0.05 ns while the
+* sequencer works, and up to the .tran limit while it idles: with 0.25 ns
+* steps the excursion read about 1.1% of VDD low at ss.
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/half_select.spice
 

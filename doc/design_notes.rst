@@ -816,11 +816,12 @@ library and shortens any step that ngspice proposes while the sequencer is
 busy (its busy net or its last tap above a tenth of VDD), for 3 ns after,
 and for 3 ns after each rising clock edge; elsewhere the step may grow to
 the deck's own limit (2 ns, 20 ns in the half-select hold). The benches
-that time edges (read, order, and the model's decks) take 0.05 ns there:
+that time edges or take a margin (read, order, half_select, and the
+model's decks) take 0.05 ns there:
 every edge of the first write at ss then falls within 25 ps of the
 reference, and the orderings within 6 ps. The read access at ss is
 10.12 ns, where the capped bench gave 10.71 ns. The benches judged on
-bits and averages (checkerboard, pattern, power, half_select) keep
+bits and averages (checkerboard, pattern, power) keep
 0.25 ns while the sequencer works, the accuracy of the capped runs, since
 0.05 ns there would cost 2.3 times the capped run's steps.
 
@@ -839,18 +840,21 @@ orderings that the pattern printed moved by up to 0.20 ns between the two
 (up to 0.05 ns at sf and 0.20 ns at ss), within the capped run's own error above,
 so they now come from the order bench at 0.05 ns.
 
-12.3 Half-select excursion and the idle steps
----------------------------------------------
-*Open.* The half_select figure at ss moved with the step control between
-runs that differ only outside the write windows: 8.22% of VDD with a
-20 ns cap throughout (CI of c178ec6), 7.41% with a fine window that also
-held after each falling clock edge, and 8.57% with the present control;
-a 0.05 ns step in the windows gave 8.57% to six digits, so the write
-itself is resolved and the spread comes from how the idle periods before
-it are taken. The whole extraction, couplings kept, gave 8.71% at ss
-against 8.57% for the reduced one (R7). The column driver's dip on a WLA
-column at ss over 30 samples (block bench, schematic) spans 4.32 to 5.39%
-of VDD against 4.85% without mismatch (sigma 0.30%), so mismatch adds
-about 0.5% to the worst of 30 (R2). The present figure, 8.57%, and the
-mismatch share together leave 0.9% of VDD to the limit; the present
-control gives the highest of the three step controls.
+12.3 Half-select excursion read low with 0.25 ns steps
+-------------------------------------------------------
+*Failed.* With the step held at 0.25 ns while the sequencer works, the
+half_select bench read 7.47% of VDD at ss; with 0.05 ns it read 8.57%,
+and the capped CI run of c178ec6 (a 20 ns cap and the truncation-error
+test alone) 8.22%.
+
+*Cause.* The drop of a half-selected cell follows the rise of its write
+line and the charge that X shares with the floating node within a few
+hundred ps; steps of 0.25 ns smooth the edge of the line and the share.
+
+*Fix.* half_select runs at 0.05 ns while the sequencer works, like the
+timing benches. The whole extraction, couplings kept, gave 8.71% at ss
+against 8.57% for the reduced one (R7; ``-D extraction=array16x16``, both
+at 0.05 ns). The column driver's dip on a WLA column at ss over 30
+samples (block bench, schematic) spans 4.32 to 5.39% of VDD against 4.85%
+without mismatch (sigma 0.30%), so mismatch adds about 0.5% of VDD to the
+worst of 30 (R2).
