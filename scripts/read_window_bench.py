@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 """Writes benches/read_window.sp: column 0 with its 16 cells, the two read
 rows in full, and every periphery block that times a read, driven by the
-synthesised sequencer at 20 MHz."""
+synthesised sequencer, with the accesses as close together as their windows
+allow."""
 
 import sys
 
@@ -11,23 +12,41 @@ ROWS = 16
 COLUMNS = 16
 READ_ZERO_ROW = 5
 READ_ONE_ROW = 10
-PERIOD_NS = 50.0
 EDGE_NS = 0.1
-RESET_NS = 20.0
-EDGES_NS = [25.0, 75.0, 125.0]
-STOP_NS = 140.0
+RESET_NS = 13.0
+FIRST_NS = 14.0
+CAPTURE_NS = 2.5
+
+# Period of the bench's clock, by supply: each access's windows close a few
+# ns before the next edge (the row read_window_whole holds it), at 1.2 V too.
+PERIOD = "{vdd > 1.6 ? 12n : (vdd > 1.45 ? 18n : (vdd > 1.3 ? 30n : 60n))}"
+ACCESSES = 3
 
 # The measured switching point of the mux and latch path as a share of VDD,
-# lowest of benches/latch_switch.sp over every corner and 30 samples.
-SWITCH_SHARE = 0.35
+# highest of benches/latch_switch.sp over every corner and 30 samples (0.721
+# at fs, sample 20), rounded up.
+SWITCH_HIGH = 0.73
+
+# Ramp of BL0 up and back down, in reset, for the trip of its own inverter.
+TRIP_START_NS = 0.5
+TRIP_RAMP_NS = 6.0
 
 
 def level(bit):
     return "{vdd}" if bit else "0"
 
 
+def at(cycle, offset=0.0):
+    """A time cycle periods after the first edge, plus offset ns."""
+    text = f"first+{cycle:g}*period"
+    if offset:
+        text += f"+{offset:g}n"
+    return "{" + text + "}"
+
+
 def pwl(name, points):
-    body = " ".join(f"{t:g}n {v}" for t, v in points)
+    """A source of (time, level) points; a time is a number of ns or text."""
+    body = " ".join(f"{t:g}n {v}" if isinstance(t, (int, float)) else f"{t} {v}" for t, v in points)
     return f"v{name:<6} stim_{name:<6} 0 pwl(0 0 {body})"
 
 
@@ -35,10 +54,12 @@ def bus_points(values):
     """Edges of one input that changes at the falling clock edge before each
     access, or in reset before the first."""
     points, previous = [], 0
-    for edge, value in zip(EDGES_NS, values):
+    for cycle, value in enumerate(values):
         if value != previous:
-            change = max(edge - PERIOD_NS / 2, RESET_NS / 2)
-            points += [(change, level(previous)), (change + EDGE_NS, level(value))]
+            if cycle == 0:
+                points += [(RESET_NS / 2, level(previous)), (RESET_NS / 2 + EDGE_NS, level(value))]
+            else:
+                points += [(at(cycle - 0.5), level(previous)), (at(cycle - 0.5, EDGE_NS), level(value))]
             previous = value
     return points
 
@@ -59,10 +80,68 @@ def cells():
     return sorted(placed)
 
 
+def line_load(kind, drawn):
+    """Wire load of a line that carries drawn of its 16 cells."""
+    if drawn == ROWS:
+        return f"{{c_{kind}}}"
+    return f"{{c_{kind}+{ROWS - drawn}*c_{kind}_cell}}"
+
+
+def measures():
+    """The bench's measures, on the nets of the sequencer's outputs, BL0, the
+    first sense block and the first capture flop."""
+    trip_end = TRIP_START_NS + 2 * TRIP_RAMP_NS
+    return f"""* trip of the inverter on BL0
+.meas tran trip_rise find v(bl0) when v(xsense0.sense0)=v(bl0) cross=1 from={TRIP_START_NS:g}n to={trip_end:g}n
+.meas tran trip_fall find v(bl0) when v(xsense0.sense0)=v(bl0) cross=2 from={TRIP_START_NS:g}n to={trip_end:g}n
+.meas tran trip_mv     param='(trip_rise + trip_fall)/2*1e3'
+.meas tran trip_lag_mv param='(trip_rise - trip_fall)/2*1e3'
+
+* setup margin, read of 0
+* From the latch node rising through the highest switching point to the
+* latch's own enable falling through 90%, where latch_switch.sp reads the
+* node. sense_margin_ns runs from the inverter's output at 50% to SAE at
+* 50% on the sequencer's pin, for comparison with earlier runs.
+.meas tran t_latch_rise when v(xsense0.latch)={{switch_high*vdd}} rise=1 td={at(0)}
+.meas tran t_latch_shut when v(xsense0.sae_local)={{0.9*vdd}} fall=1 td={at(0)}
+.meas tran t_sense_rise when v(xsense0.sense0)={{vdd/2}} rise=1 td={at(0)}
+.meas tran t_sae_close  when v(sae)={{vdd/2}} fall=1 td={at(0)}
+.meas tran setup_ns        param='(t_latch_shut - t_latch_rise)*1e9'
+.meas tran sense_margin_ns param='(t_sae_close - t_sense_rise)*1e9'
+
+* margin of the read of 1
+* BL0 where the latch's own enable has fallen through 10% in the second read,
+* the end of the close, less this sample's trip. BL0 only droops through
+* the read, so no earlier instant is lower. latch_close_mv is the latch node
+* at the same instant, bl_droop_mv the bitline's fall from VDD.
+.meas tran bl_close    find v(bl0)           when v(xsense0.sae_local)={{0.1*vdd}} fall=1 td={at(1)}
+.meas tran latch_close find v(xsense0.latch) when v(xsense0.sae_local)={{0.1*vdd}} fall=1 td={at(1)}
+.meas tran one_margin_mv  param='bl_close*1e3 - trip_mv'
+.meas tran latch_close_mv param='latch_close*1e3'
+.meas tran bl_droop_mv    param='(vdd - bl_close)*1e3'
+
+* whole accesses
+* Each read ends when the sequencer turns the word's pull-down back on (tap
+* 10); whole_ns is the least time from there to the next edge.
+.meas tran t_end0 when v(wpd0)={{vdd/2}} rise=1 td={at(0)}
+.meas tran t_end1 when v(wpd0)={{vdd/2}} rise=1 td={at(1)}
+.meas tran whole_ns param='min(first + period - t_end0, first + 2*period - t_end1)*1e9'
+
+* captured data
+.meas tran q_read0 find v(cap_q0) at={at(1, CAPTURE_NS)}
+.meas tran q_read1 find v(cap_q0) at={at(2, CAPTURE_NS)}
+.meas tran ok_read0 param='q_read0 < 0.5*vdd ? 1 : 0'
+.meas tran ok_read1 param='q_read1 > 0.5*vdd ? 1 : 0'
+.meas tran bits_right   param='ok_read0 + ok_read1'
+.meas tran bits_checked param='2'
+.meas tran bit_errors   param='bits_checked - bits_right'
+.end"""
+
+
 def deck():
     out = []
     add = out.append
-    add("ottram read window of one column through the sequencer at 20 MHz")
+    add("ottram read window of one column through the sequencer")
     add("""* ----------------------------------------------------------------------------
 * read_window.sp  read window of one column over mismatch
 * ----------------------------------------------------------------------------
@@ -82,19 +161,21 @@ def deck():
 * this bench judges the read windows and not the write windows.
 * Row 10 stores 0 on columns 1 to 3, so the other three mux inputs of sense 0
 * swing against the selected one in the read of 1.
+* The clock runs faster than 20 MHz: every window of an access is timed by
+* the sequencer's own taps and not by the clock, and the bitline is held low
+* between accesses, so a shorter period changes no window and no margin.
+* Each period still leaves every window whole (whole_ns).
 
 * wire loads
 * One a line kind, set from the extracted array by benches/extracted_loads.py,
-* which runs this deck; --at load_scale=1.2 scales them all.""")
+* which runs this deck; --at load_scale=1.2 scales them all, and the drawn
+* cells' wiring with them.""")
     add(f"""
 * switching point of the mux and latch path
-* The lowest share of VDD that benches/latch_switch.sp found over the five
-* corners and 30 samples each; a settled skewed inverter output below it
-* latched 0 in every one of those runs. The hold margin is taken at the close, not over the whole
-* window: when SAE opens on a latch that holds the other value, the latch
-* pulls the output up by about 0.24 V at tt for a few hundred ps, which
-* costs time but decides nothing.
-.param switch_share = {SWITCH_SHARE}""")
+* The highest share of VDD that benches/latch_switch.sp found over the five
+* corners and 30 samples each: a latch node that stood above it where the
+* latch's own enable fell through 90% latched 1 in every one of those runs.
+.param switch_high = {SWITCH_HIGH}""")
     add("""
 * simulator
 * Device bypass stays off, as in the macro benches. A tight truncation-error
@@ -111,11 +192,13 @@ vbench vbench 0 {vdd}
 """)
     add(f"* stimulus sources, a read of row {READ_ZERO_ROW} then of row {READ_ONE_ROW}, word 0")
     add("* Inputs change at the falling clock edge before their access. The third")
-    add("* rising edge captures the second read.")
+    add("* rising edge captures the second read, and the run ends soon after it.")
+    add(f".param first = {FIRST_NS:g}n")
+    add(f".param period = {PERIOD}")
     clock = []
-    for edge in EDGES_NS:
-        high = PERIOD_NS / 2
-        clock += [(edge, 0), (edge + EDGE_NS, "{vdd}"), (edge + high, "{vdd}"), (edge + high + EDGE_NS, 0)]
+    for cycle in range(ACCESSES):
+        clock += [(at(cycle), 0), (at(cycle, EDGE_NS), "{vdd}"),
+                  (at(cycle + 0.5), "{vdd}"), (at(cycle + 0.5, EDGE_NS), 0)]
     add(pwl("clk", clock))
     add(pwl("rst_n", [(RESET_NS, 0), (RESET_NS + EDGE_NS, "{vdd}")]))
     rows = [READ_ZERO_ROW, READ_ONE_ROW, READ_ONE_ROW]
@@ -124,6 +207,18 @@ vbench vbench 0 {vdd}
         add(pwl(f"addr{bit}", points) if points else f"vaddr{bit:<2} stim_addr{bit:<2} 0 0")
     for name in ("wsel0", "wsel1", "we", "din0", "din1", "din2", "din3"):
         add(f"v{name:<6} stim_{name:<6} 0 0")
+
+    trip_end = TRIP_START_NS + 2 * TRIP_RAMP_NS
+    add(f"""
+* trip of the skewed inverter that reads BL0
+* While the sequencer is held in reset, btrip forces BL0 up to VDD and back
+* down through 0.1 ohm, and the inverter's trip is where its output crosses
+* its input; the mean of both ramps cancels its lag. Outside the ramp
+* trip_force sits at -1 V, where btrip carries no current and adds no
+* conductance, so nothing stands on BL0 in the reads. A trip taken so keeps
+* this sample's own mismatch, which a replica inverter would not.
+vtrip trip_force 0 pwl(0 -1 {TRIP_START_NS:g}n -1 {TRIP_START_NS + EDGE_NS:g}n 0 {TRIP_START_NS + TRIP_RAMP_NS:g}n {{vdd}} {trip_end:g}n 0 {trip_end + EDGE_NS:g}n -1)
+btrip 0 bl0 i = v(trip_force) > 0 ? 10*(v(trip_force) - v(bl0)) : 0""")
 
     add("\n* input buffers")
     for name in ("clk", "rst_n", "addr0", "addr1", "addr2", "addr3", "wsel0", "wsel1", "we",
@@ -158,19 +253,29 @@ xseq in_clk in_rst_n in_addr0 in_addr1 in_addr2 in_addr3 in_wsel0 in_wsel1 in_we
     for b in range(4):
         add(f"xcap{b}  in_clk dout{b} 0 0 vbench vbench cap_q{b} sky130_fd_sc_hd__dfxtp_1")
 
-    add("\n* cells")
+    add("""
+* cells
+* Each is the drawn cell of its own row and column, written into the run by
+* benches/extracted_loads.py from the extracted array with its devices and
+* node wiring.""")
     for row, col in cells():
-        add(f"xr{row}c{col} bl{col} wl{row} wla{col} wlb{col} vvss{row} vdd 0 sedf10t")
+        add(f"xr{row}c{col} bl{col} wl{row} wla{col} wlb{col} vvss{row} vdd 0 sedf10t_r{row}c{col}")
 
-    add("\n* extracted wire loads")
+    add("""
+* extracted wire loads
+* A line that carries only some of its 16 cells also takes the couplings of
+* those left out.""")
+    placed = cells()
     for c in range(COLUMNS):
-        add(f"cbl{c}  bl{c}  0 {{c_bl}}")
+        add(f"cbl{c}  bl{c}  0 {line_load('bl', sum(1 for _, col in placed if col == c))}")
     for r in range(ROWS):
-        add(f"cwl{r}  wl{r}  0 {{c_wl}}")
-        add(f"cvvss{r} vvss{r} 0 {{c_vvss}}")
+        drawn = sum(1 for row, _ in placed if row == r)
+        add(f"cwl{r}  wl{r}  0 {line_load('wl', drawn)}")
+        add(f"cvvss{r} vvss{r} 0 {line_load('vvss', drawn)}")
     for c in range(COLUMNS):
-        add(f"cwla{c} wla{c} 0 {{c_wla}}")
-        add(f"cwlb{c} wlb{c} 0 {{c_wlb}}")
+        drawn = sum(1 for _, col in placed if col == c)
+        add(f"cwla{c} wla{c} 0 {line_load('wla', drawn)}")
+        add(f"cwlb{c} wlb{c} 0 {line_load('wlb', drawn)}")
 
     add("\n* stored data and the output latches")
     add("* Every latch starts opposite to the first read, so both reads flip it.")
@@ -184,46 +289,11 @@ xseq in_clk in_rst_n in_addr0 in_addr1 in_addr2 in_addr3 in_wsel0 in_wsel1 in_we
             add(".ic " + " ".join(parts[index:index + 4]))
     add(".ic " + " ".join(f"v(xsense{b}.latch)=0 v(xsense{b}.latch_bar)={{vdd}}" for b in range(4)))
 
-    first, second, third = EDGES_NS
-    sample_first = second + PERIOD_NS / 4
-    sample_second = third + PERIOD_NS / 4
     add(f"""
-.tran 0.25n {STOP_NS:g}n 0 0.25n
-.save v(sae) v(bl0) v(xsense0.sense0) v(xsense0.latch) v(xsense0.sae_local) v(cap_q0)
-
-* setup margin, read of 0
-* From the selected skewed inverter's output rising through 50% to SAE
-* falling through 50% at the sequencer's pin. latch_margin_ns runs from the
-* latch node rising through 50% to the latch's own enable falling through
-* 90%, where the close starts.
-.meas tran t_sense_rise when v(xsense0.sense0)={{vdd/2}} rise=1 td={first:g}n
-.meas tran t_sae_close  when v(sae)={{vdd/2}} fall=1 td={first:g}n
-.meas tran t_latch_rise when v(xsense0.latch)={{vdd/2}} rise=1 td={first:g}n
-.meas tran t_latch_shut when v(xsense0.sae_local)={{0.9*vdd}} fall=1 td={first:g}n
-.meas tran margin_ns       param='(t_sae_close - t_sense_rise)*1e9'
-.meas tran latch_margin_ns param='(t_latch_shut - t_latch_rise)*1e9'
-
-* hold margin, read of 1
-* The selected skewed inverter's output where the latch's own enable falls
-* through 90% in the second read, against the switching point of the mux
-* and latch path, switch_share of VDD. latch_close_mv is the latch node at
-* the same instant.
-.meas tran sense_close find v(xsense0.sense0) when v(xsense0.sae_local)={{0.9*vdd}} fall=1 td={second:g}n
-.meas tran latch_close find v(xsense0.latch)  when v(xsense0.sae_local)={{0.9*vdd}} fall=1 td={second:g}n
-.meas tran bl_low      min v(bl0) from={second:g}n to={third:g}n
-.meas tran hold_mv        param='(switch_share*vdd - sense_close)*1e3'
-.meas tran latch_close_mv param='latch_close*1e3'
-.meas tran bl_droop_mv    param='(vdd - bl_low)*1e3'
-
-* captured data
-.meas tran q_read0 find v(cap_q0) at={sample_first:g}n
-.meas tran q_read1 find v(cap_q0) at={sample_second:g}n
-.meas tran ok_read0 param='q_read0 < 0.5*vdd ? 1 : 0'
-.meas tran ok_read1 param='q_read1 > 0.5*vdd ? 1 : 0'
-.meas tran bits_right   param='ok_read0 + ok_read1'
-.meas tran bits_checked param='2'
-.meas tran bit_errors   param='bits_checked - bits_right'
-.end""")
+.tran 0.25n {at(ACCESSES - 1, CAPTURE_NS + 0.5)} 0 0.25n
+.save v(sae) v(bl0) v(wpd0) v(xsense0.sense0) v(xsense0.latch) v(xsense0.sae_local) v(cap_q0)
+""")
+    add(measures())
     return "\n".join(out) + "\n"
 
 

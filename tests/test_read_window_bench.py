@@ -56,21 +56,39 @@ def test_stored_data_and_complements():
     assert all(q[f"xr{zero}c{col}"] == 0 for col in range(16))
 
 
+def seconds(text, period):
+    """A PWL time of the deck, as first + K*period + X or a plain number, in s."""
+    text = text.strip("{}").replace("first", repr(read_window_bench.FIRST_NS * 1e-9)).replace("period", repr(period))
+    return eval(re.sub(r"([\d.]+)n", r"(\1e-9)", text))
+
+
 def test_addresses_select_the_read_rows():
     deck = read_window_bench.deck()
     # the address sources must land on row 5 before the first edge and on
-    # row 10 before the second
-    levels = {}
-    for bit in range(4):
-        line = next(l for l in deck.splitlines() if l.startswith(f"vaddr{bit}"))
-        points = re.findall(r"([\d.]+)n (\{vdd\}|0)", line)
-        def at(time_ns):
-            value = 0
-            for time, level in points:
-                if float(time) <= time_ns:
-                    value = 1 if level == "{vdd}" else 0
-            return value
-        levels[bit] = (at(24.0), at(74.0))
-    first = sum(levels[bit][0] << bit for bit in range(4))
-    second = sum(levels[bit][1] << bit for bit in range(4))
-    assert (first, second) == (read_window_bench.READ_ZERO_ROW, read_window_bench.READ_ONE_ROW)
+    # row 10 before the second, at every period
+    for period in (12e-9, 18e-9, 30e-9, 60e-9):
+        levels = {}
+        for bit in range(4):
+            line = next(l for l in deck.splitlines() if l.startswith(f"vaddr{bit}"))
+            points = re.findall(r"(\{[^}]*\}|[\d.]+n) (\{vdd\}|0)", line)
+
+            def at(time):
+                value = 0
+                for when, level in points:
+                    if seconds(when, period) <= time:
+                        value = 1 if level == "{vdd}" else 0
+                return value
+            first_edge = read_window_bench.FIRST_NS * 1e-9
+            levels[bit] = (at(first_edge - 0.2e-9), at(first_edge + period - 0.2e-9))
+        first = sum(levels[bit][0] << bit for bit in range(4))
+        second = sum(levels[bit][1] << bit for bit in range(4))
+        assert (first, second) == (read_window_bench.READ_ZERO_ROW, read_window_bench.READ_ONE_ROW)
+
+
+def test_trip_ramp_ends_before_reset_and_forces_nothing_after():
+    deck = read_window_bench.deck()
+    line = next(l for l in deck.splitlines() if l.startswith("vtrip"))
+    points = re.findall(r"([\d.]+)n (-1|0|\{vdd\})", line)
+    assert points[-1][1] == "-1"
+    assert float(points[-1][0]) < read_window_bench.RESET_NS < read_window_bench.FIRST_NS
+    assert "btrip 0 bl0 i = v(trip_force) > 0 ?" in deck
