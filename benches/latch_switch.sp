@@ -12,8 +12,9 @@ ottram sense latch switching point, slow bitline under a train of closes
 * A settled output and the latch node are equal, so this is also the
 * switching point of the mux and latch path for a settled skewed inverter
 * output. Near mid-rail the mux lags the ramp by about 50 mV and helps the
-* node up as the latch closes, which puts the figure low, on the safe side
-* for a hold margin.
+* node up as the latch closes, which puts the figure low by up to that much.
+* The read_window bench takes the highest figure over the corners and
+* samples as the level that the latch node must pass in a read of 0.
 
 * timing
 .param period = 10n

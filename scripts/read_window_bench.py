@@ -14,12 +14,18 @@ READ_ZERO_ROW = 5
 READ_ONE_ROW = 10
 EDGE_NS = 0.1
 RESET_NS = 13.0
-FIRST_NS = 14.0
+FIRST_NS = 17.0
+LOW_NS = 3.0
 CAPTURE_NS = 2.5
 
 # Period of the bench's clock, by supply: each access's windows close a few
 # ns before the next edge (the row read_window_whole holds it), at 1.2 V too.
-PERIOD = "{vdd > 1.6 ? 12n : (vdd > 1.45 ? 18n : (vdd > 1.3 ? 30n : 60n))}"
+# The clock falls, and the inputs change, LOW_NS before the next edge, after
+# every window has closed, as at 20 MHz: falling 15 ns after the edge at ss,
+# inside the access, moved the sequencer's windows by up to 0.17 ns. At
+# 1.35 V the period stays 50 ns, since a write 30 ns after the last one moved
+# its window by up to 74 ps at ss.
+PERIOD = "{vdd > 1.6 ? 12n : (vdd > 1.45 ? 18n : (vdd > 1.3 ? 50n : 60n))}"
 ACCESSES = 3
 
 # The measured switching point of the mux and latch path as a share of VDD,
@@ -40,7 +46,7 @@ def at(cycle, offset=0.0):
     """A time cycle periods after the first edge, plus offset ns."""
     text = f"first+{cycle:g}*period"
     if offset:
-        text += f"+{offset:g}n"
+        text += f"{offset:+g}n"
     return "{" + text + "}"
 
 
@@ -59,7 +65,8 @@ def bus_points(values):
             if cycle == 0:
                 points += [(RESET_NS / 2, level(previous)), (RESET_NS / 2 + EDGE_NS, level(value))]
             else:
-                points += [(at(cycle - 0.5), level(previous)), (at(cycle - 0.5, EDGE_NS), level(value))]
+                points += [(at(cycle, -LOW_NS), level(previous)),
+                           (at(cycle, EDGE_NS - LOW_NS), level(value))]
             previous = value
     return points
 
@@ -191,14 +198,14 @@ vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 """)
     add(f"* stimulus sources, a read of row {READ_ZERO_ROW} then of row {READ_ONE_ROW}, word 0")
-    add("* Inputs change at the falling clock edge before their access. The third")
+    add(f"* Inputs change at the falling clock edge, {LOW_NS:g} ns before their access. The third")
     add("* rising edge captures the second read, and the run ends soon after it.")
     add(f".param first = {FIRST_NS:g}n")
     add(f".param period = {PERIOD}")
     clock = []
     for cycle in range(ACCESSES):
         clock += [(at(cycle), 0), (at(cycle, EDGE_NS), "{vdd}"),
-                  (at(cycle + 0.5), "{vdd}"), (at(cycle + 0.5, EDGE_NS), 0)]
+                  (at(cycle + 1, -LOW_NS), "{vdd}"), (at(cycle + 1, EDGE_NS - LOW_NS), 0)]
     add(pwl("clk", clock))
     add(pwl("rst_n", [(RESET_NS, 0), (RESET_NS + EDGE_NS, "{vdd}")]))
     rows = [READ_ZERO_ROW, READ_ONE_ROW, READ_ONE_ROW]

@@ -16,11 +16,16 @@ SIZE = 16
 # Reset ends just before the first edge, and the two writes follow each
 # other by a period that depends on the supply: every window of a write
 # closes a few ns before the next edge (the row write_window_whole holds
-# it), at 1.2 V too. The held state is read over the last HELD_NS of each
-# period.
-RESET_NS = 4.0
+# it), at 1.2 V too. The clock falls, and DIN changes, LOW_NS before the
+# next edge, after every window has closed, as at 20 MHz: falling 15 ns
+# after the edge at ss, inside the write, moved its windows by up to 0.1 ns.
+# At 1.35 V the period stays 50 ns: with 30 ns, the second write's window
+# moved by up to 74 ps at ss, against 4 ps with 50 ns.
+# The held state is read over the last HELD_NS of each period.
+RESET_NS = 1.0
 FIRST_NS = 5.0
-PERIOD = "{vdd > 1.6 ? 12n : (vdd > 1.45 ? 18n : (vdd > 1.3 ? 30n : 60n))}"
+LOW_NS = 3.0
+PERIOD = "{vdd > 1.6 ? 12n : (vdd > 1.45 ? 18n : (vdd > 1.3 ? 50n : 60n))}"
 HELD_NS = 2.0
 WRITES = 2
 
@@ -206,7 +211,7 @@ def window_deck():
 
     clock = []
     for cycle in range(WRITES):
-        clock += [(at(cycle), "{vdd}"), (at(cycle + 0.5), "0")]
+        clock += [(at(cycle), "{vdd}"), (at(cycle + 1, -LOW_NS), "0")]
     lines.append(f"""
 * supplies
 vdd    vdd    0 {{vdd}}
@@ -219,7 +224,7 @@ vbench vbench 0 {{vdd}}
 vclk  stim_clk   0 {pwl(clock)}
 vrst  stim_rst_n 0 {pwl([(RESET_NS, "{vdd}")])}
 vwe   stim_we    0 {{vdd}}
-vdin  stim_din   0 {pwl([(at(0.5), "{vdd}")])}
+vdin  stim_din   0 {pwl([(at(1, -LOW_NS), "{vdd}")])}
 vzero stim_zero  0 0
 
 * kit input buffers""")
