@@ -168,10 +168,10 @@ def deck():
 * this bench judges the read windows and not the write windows.
 * Row 10 stores 0 on columns 1 to 3, so the other three mux inputs of sense 0
 * swing against the selected one in the read of 1.
-* The clock runs faster than 20 MHz: every window of an access is timed by
-* the sequencer's own taps and not by the clock, and the bitline is held low
-* between accesses, so a shorter period changes no window and no margin.
-* Each period still leaves every window whole (whole_ns).
+* At 1.65 V and 1.5 V the clock runs faster than 20 MHz: every window is
+* timed by the sequencer's own taps, the bitline is held low between
+* accesses, and the clock falls only after every window has closed. At 1.35 V
+* it runs at 20 MHz. whole_ns holds every read whole before the next edge.
 
 * wire loads
 * One a line kind, set from the extracted array by benches/extracted_loads.py,
@@ -179,9 +179,9 @@ def deck():
 * cells' wiring with them.""")
     add(f"""
 * switching point of the mux and latch path
-* The highest share of VDD that benches/latch_switch.sp found over the five
-* corners and 30 samples each: a latch node that stood above it where the
-* latch's own enable fell through 90% latched 1 in every one of those runs.
+* The highest latch node, as a share of VDD, at which a close of
+* benches/latch_switch.sp still latched 0, over the five corners and 30
+* samples each, where the latch's own enable fell through 90%.
 .param switch_high = {SWITCH_HIGH}""")
     add("""
 * simulator

@@ -88,9 +88,10 @@ WINDOW_HEADER = f"""Ottram write of one cell through the sequencer's own windows
 * synthesised sequencer drives rowdec, coldrv, the 16 colio and the four
 * sense blocks, so every write line is as wide as the taps make it at this
 * corner.
-* Word 0 of row 0 is written 0000 and then 1111, one clock period apart; the
-* period is shorter than at 20 MHz, since the sequencer's taps, not the
-* clock, time every window. A margin is the time from the rising
+* Word 0 of row 0 is written 0000 and then 1111, one clock period apart; at
+* 1.65 V and 1.5 V the period is shorter than at 20 MHz, since the
+* sequencer's taps, not the clock, time every window, and the clock falls
+* only after every window has closed. A margin is the time from the rising
 * stored node at 90% of VDD to the 50% fall of its write line; below zero
 * the cell is still being written when the window closes.
 * benches/extracted_loads.py, which runs this deck, writes the drawn cells
