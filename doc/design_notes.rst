@@ -667,3 +667,143 @@ the sequencer's own window gates close later.
 write sets it (datasheet section 6.3); the transistor rows hold the
 write.
 
+
+10. Cell benches on the drawn cell
+==================================
+
+10.1 Schematic cell under the write and window rows
+---------------------------------------------------
+*Failed.* The write, write_window and read_window benches put the
+schematic sedf10t under test, with only the line loads of the extraction.
+The drawn cell carries 1.48 fF of wiring on Q, 1.64 fF on QB, 0.44 fF on
+X and 0.50 fF between Q and QB, and its junctions differ from the estimate
+that the schematic carried (X 36% more diffusion, Q and QB 30% less, the
+VVSS side of M10 three times). The ff write-window margin of 0.28 ns was
+therefore optimistic.
+
+*Cause.* The benches draw 31 to 46 cells as subcircuits, and the
+extraction exists only for the whole array, so the cell's own wiring never
+reached them.
+
+*Fix.* benches/extracted_loads.py writes every cell that a bench draws as
+the extracted devices and wiring of a drawn cell: read_window each cell at
+its own row and column, write and write_window the cell with the most
+wiring on Q and QB (row 0, column 1) with the other cells of its own
+column and row. Couplings to the cell's own lines and nodes stay
+couplings; couplings to any other net are grounded, as the line loads
+count them. The line loads no longer count the couplings to the nodes of
+their own cells, which the drawn cells now carry, and a line that carries
+only some of its cells takes the couplings of those left out. The
+schematic's AD, AS, PD and PS are those of the drawing for an inner cell
+(140 of the 256 cells); DRC and LVS of the array still pass
+(``signoff run signoff/array.toml --only drc,lvs``). The read SNM and the
+retention voltage (30 samples and one run at each corner) did not move,
+since both are DC.
+
+The table gives the write rows before and after, worst of 30 samples
+(sample in brackets). The schematic cell's figures are those of the CI run
+of revision 299504e; the drawn cells' come from ``signoff sim`` runs of
+the same benches (extracted line loads and drawn cells), the write-window
+ones with the bench's earlier 20 MHz timing, so that only the cell differs.
+
+==============================  ==================  ==================
+row, corner                     schematic cell      drawn cells
+==============================  ==================  ==================
+write_time_0, ss, ns            2.56 (24)           2.98 (24)
+write_time_1, ss, ns            2.47 (8)            2.82 (27)
+write_window_0, ff, ns          0.28 (1)            0.139 (5)
+write_window_1, ff, ns          0.31 (1)            0.179 (12)
+==============================  ==================  ==================
+
+The write time at ss rose by 14 to 16%, as the column driver's block bench
+had shown with the three wiring capacitors added, and the ff write-window
+margin halved; both rows are still met. At ff, 1.65 V and 70 C the write
+phases of three taps (about 0.45 ns each) leave the drawn cell 0.14 ns,
+which is what replica timing (architecture, section 7) is to mend.
+
+10.2 Read-of-1 margin that could not fail
+-----------------------------------------
+*Failed.* read_window_hold was 0.35 of VDD less the skewed inverter's
+output at the latch's close. In a read of 1 that output sits within a few
+mV of ground, so the row printed 465 to 571 mV whatever the bitline did,
+and a bitline that drooped to within millivolts of the trip would have
+passed. The setup row timed the inverter's output against SAE at the
+sequencer's pin, not the latch's own decision.
+
+*Cause.* The row measured the wrong node: what decides a read of 1 is
+whether BL stays above the trip of the inverter that reads it.
+
+*Fix.* The read of 1 is now judged as BL0 where the latch's own enable has
+fallen through 10%, less the trip of the very inverter on BL0 in that
+sample (read_window_one). A DC sweep of that inverter in the same run
+failed first: the whole bench needed gmin stepping at every point of the
+sweep, and the run took 234 s instead of 48 s (ff, sample 1). The trip is
+therefore taken in the same transient while the sequencer is held in
+reset: a behavioural source forces BL0 from 0 to VDD and back in 6 ns each
+way through 0.1 ohm, and the trip is the mean of the two crossings of the
+inverter's output with its input, which cancels the lag (38 to 56 mV each
+way at ff). Outside the ramp the source's control sits at -1 V, where it
+carries no current and adds no conductance. A 4 ns ramp moved the trip by
+3 mV. A replica inverter was not used, since it has its own mismatch draw.
+
+The setup row (read_window_setup) now runs from the latch node rising
+through the highest switching point that benches/latch_switch.sp found to
+the latch's own enable falling through 90%, the instant at which that
+bench reads the latch node. Over the five corners and 30 samples each
+(``signoff sim benches/blocks.toml latch_switch --samples 30``, schematic)
+the switching point spans 0.351 (sf, sample 22) to 0.721 of VDD (fs,
+sample 20), and the bench takes 0.73. The figure is the highest latch
+node at a close that still latched 0; at ss the lowest that latched 1 sat
+350 to 440 mV higher, because the latch there regenerates slowly from near
+its switching point within the 4 ns close of that bench (2.4). In a read of
+0 the latch node then runs on to VDD long before the close.
+tests/test_read_window_measures.py holds both figures to signals of known
+crossings.
+
+@@READ_TABLE@@
+
+10.3 Window benches over their time
+-----------------------------------
+*Failed.* The two window benches took 268 of the 585 CPU minutes of the
+whole sign-off, 45 to 80 s a sample. A read_window run spent about a third
+of its time points idle at the 0.25 ns step cap and a whole third access
+that only clocked the capture flops.
+
+*Cause.* Each bench ran at 20 MHz with a 20 ns reset, though every window
+is timed by the sequencer's taps, not by the clock, and the bitline is
+held low between accesses.
+
+*Attempts.* Step control was tried on the compressed read_window bench at
+ff, sample 1, against trtol=1 with the 0.25 ns cap: trtol=2, 3 and 7 moved
+the setup margin by +23, -8 and +48 ps; a charge tolerance of 1e-15 C with
+the default trtol moved it by +14 ps for 6% fewer iterations, and 1e-16 C
+held it within 1 ps but took 41% more; a 1 ns cap left the setup alone but
+moved the trip by 42 mV, because the cap is what resolves the inverter on
+the slow trip ramp.
+Device bypass cut the load time by 40% with the same figures in that
+sample, but stays off, as in the macro benches (4.2).
+
+*Fix.* The step control stays, and the timeline is shortened: a short
+reset (the trip ramp in read_window), the accesses one period apart with a
+period set by the supply (12 ns at 1.65 V, 18 ns at 1.5 V, 50 ns at
+1.35 V and 60 ns below 1.3 V), and an end just after the last capture or
+held watch. Rows read_window_whole and write_window_whole hold every window
+of every access whole before the next edge or the held watch. The
+write_window rows no longer claim a read after the write, which the bench
+never made: they hold the written state over the last 2 ns of each period.
+
+Two first cuts moved the sequencer's windows at ss. With the clock falling
+at half the period, 15 ns after the edge and inside the 21 ns access, the
+first write's WLA window moved by 80 ps (sample 2); the clock now falls,
+and the inputs change, 3 ns before the next edge, as they do after every
+window at 20 MHz, and that write then read 1.8847 ns against 1.8848. With
+30 ns between two writes at ss, about five taps after the first write's
+last window, the second write's margin moved by -47 to -74 ps, and by
+4 ps with 50 ns, so 1.35 V keeps the 50 ns period. The read of 0 at ss
+also showed how far the present step control is from exact there: moving
+only the reset and the first edge by 7 to 8 ns, far ahead of the access,
+moved the setup margin of sample 8 by 40 ps, and the capped bench and the
+shortened one differ by up to 0.1 ns in that figure at ss (table below).
+@@FF_SENTENCE@@
+
+@@TIME_TABLE@@
