@@ -29,6 +29,7 @@ import ctypes.util
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +41,11 @@ FAILED = (
 )
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!:?\s*measure)|simulation\(s\) aborted|timestep too small",
                    re.IGNORECASE)
+def process_time():
+    """CPU seconds of this process, ngspice's library included."""
+    return time.process_time()
+
+
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -74,8 +80,11 @@ class StepWindow:
         self.clock_high = None
         self.fine_steps = 0
         self.steps = 0
+        self.setup_cpu = None
 
     def accepted(self, time, clock, watched):
+        if self.setup_cpu is None:
+            self.setup_cpu = process_time()
         high = clock > 0.5 * self.vdd
         if self.clock_high is False and high:
             self.until = max(self.until, time + self.guard)
@@ -279,6 +288,10 @@ def run(args, environment):
         raise StepError("the fine limit never held: the watched nets never rose")
     values["fine_steps"] = window.fine_steps
     values["steps"] = window.steps
+    # CPU time of this process: to the first accepted point (parsing,
+    # set-up and the initial solution) and in all
+    values["setup_cpu_s"] = window.setup_cpu
+    values["cpu_s"] = process_time()
     return values
 
 

@@ -191,7 +191,11 @@ def deck():
 * moved the setup margin by 50 ps at ff. The print step equals the cap; a
 * 20 ps print step gave the same figures in a sample at tt and took 12%
 * longer.
-.option klu bypass=0 trtol=1
+* noopiter sends the operating point straight to gmin stepping: the direct
+* attempt never converged here (the kit flops and the cells' .ic nodes), and
+* its 100 iterations cost about 10 s a sample; the figures of a sample at
+* ss came out the same to six digits.
+.option klu bypass=0 trtol=1 noopiter
 
 * supplies
 vdd    vdd    0 {vdd}

@@ -72,7 +72,9 @@ xrowdec 0 0 0 0 wlen vlow"""
 WRITE_MEASURES = """
 * KLU and a 50 ps step run six times faster than a 10 ps step, and move
 * the write times by under 0.2%. Device bypass stays off, as in the macro.
-.option klu bypass=0
+* noopiter skips the direct attempt at the operating point, which always
+* fell back to gmin stepping; two samples at ss gave the same write times.
+.option klu bypass=0 noopiter
 .tran 0.05n 100n
 .meas tran write0 trig v(wla0) val={0.5*vdd} rise=1 targ v(xcell.qb) val={0.9*vdd} rise=1
 .meas tran write1 trig v(wlb0) val={0.5*vdd} rise=1 targ v(xcell.q)  val={0.9*vdd} rise=1
@@ -277,7 +279,10 @@ xrowdec a0 a1 a2 a3 wlen vlow""")
 * to 20 ps steps: at ff, sample 1, the margins read 0.270 and 0.301 ns
 * against 0.259 and 0.284 with 20 ps, where 50 ps steps read 0.296 and
 * 0.328 ns. Steps of up to 1 ns moved the write-1 margin by 48 ps at tt.
-.option klu bypass=0 trtol=1
+* noopiter sends the operating point straight to gmin stepping, which the
+* direct attempt always fell back to after 100 costly iterations; two
+* samples at ff moved by 5 ps at most.
+.option klu bypass=0 trtol=1 noopiter
 .tran 0.25n {at(WRITES)} 0 0.25n
 .save v(wla0) v(wlb0) v(wl0) v(xcell.q) v(xcell.qb)
 
