@@ -161,8 +161,9 @@ ADDR, WSEL, WE and DIN are registered on the rising edge of CLK, which also
 sets the start flop. Every window of the access then opens and closes on a
 rising tap of the sequencer's delay chain, and tap 10 clears the start and
 write flops, so an access never lasts longer than the chain, whatever the
-clock's high time. A tap is about 0.75 ns at tt, 1.6 ns at ss and 0.45 ns
-at ff. Between accesses every bitline is held low (WPD high), the
+clock's high time. A tap takes 0.79 ns at tt, 1.75 ns at ss, 0.49 ns at
+ff and 4.45 ns at ss and 1.2 V (tap_ns of the sequencer's block bench, kit
+cells with 10 and 15 fF loads; sim runs of design notes 11.2). Between accesses every bitline is held low (WPD high), the
 precharge is off, every VVSS is high and the sense latch holds the last
 read.
 

@@ -999,3 +999,37 @@ at 0.05 ns). The column driver's dip on a WLA column at ss over 30
 samples (block bench, schematic) spans 4.32 to 5.39% of VDD against 4.85%
 without mismatch (sigma 0.30%), so mismatch adds about 0.5% of VDD to the
 worst of 30 (R2).
+
+12.4 Where the run's time goes
+------------------------------
+*Cost.* One read_window sample at ss (sample 1), run once more from the
+deck of its ``signoff sim`` run with ngspice's ``rusage all``: 8 s to read
+and expand the deck (388,821 lines from about 2,000 MOS, 12,593
+equations), then 79.6 s of analysis, 67.4 s of it evaluating devices. Of
+that, the operating point took 21.6 s: its direct attempt ran the full
+100 iterations without converging (the kit flops and the cells held by
+.ic) before gmin stepping found it. The transient took 1,121 time points,
+239 of them rejected by the tight truncation-error test, at 4.5 Newton
+iterations each. A macro run spends 29 s of CPU before its first step (the
+read bench at tt) and about 0.12 s a step after it, almost all of it in
+the devices: the kit's transistor is a subcircuit whose model card is
+copied for every instance, about 0.8 MB each (a deck of 1,000 nfet_01v8
+held 795 MB), which is also why a macro run holds 3.4 GB.
+
+*Attempts.*
+Skipping the direct attempt (``.option noopiter``) cut the operating
+point of that deck from 29.8 to 12.3 s of CPU in a pair of short runs, and
+its figures came out the same to six digits; two write_window samples at
+ff moved by 5 ps at most and two write samples at ss not at all. The
+window and write benches take it.
+
+Device bypass on the same read_window sample saved no time and moved the
+setup margin by 29 ps and the read-of-1 margin by 1.8 mV, so the window
+benches keep it off. On the read bench at tt it cut the CPU time from 217
+to 171 s with the access within 0.1 ps and the VVSS drop within 0.02 mV.
+The half-select excursion once moved by 1% of VDD with bypass (design
+review, section 3), so the benches that time edges or take a margin keep
+it off; the pattern and the checkerboard, judged on their bits, take it.
+@@PAT_BYP@@
+
+*State.* @@CI_STATE@@

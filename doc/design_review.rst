@@ -250,3 +250,144 @@ runs named in the last column.
        above and F1), the pattern with the new ordering row (WL of a read
        falls before its bitlines are pulled low: 0.36 ns at ff), read
        access 10.71 ns at ss, hold 0.031 nA/bit at ff.
+
+5. Review of the drawn, modelled macro
+======================================
+
+The landing with every binding row met on the extracted array (revision
+c178ec6) was read as a design review: every block netlist, the layout
+script and its extraction, the window, write, hold and model benches, the
+sequencer, the faults, README and the datasheet. The review itself ran
+the held-out write-disturb hammer on the extracted array at ss and fs (0
+of 40 bits wrong at each), half_select at ss and fs at 1.65 V, the pattern
+at ss and 1.2 V, and the column driver's block bench with the drawn cell's
+node wiring. Results marked CI-1225 come from the whole ``bash .ci/run``
+named in README section 3; those marked sim come from ``signoff sim``
+runs of one bench at one corner, named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - R1
+     - write, write_window and read_window put the schematic cell under
+       test with only the extraction's line loads; the drawn cell adds
+       1.47 fF on Q, 1.64 fF on QB, 0.44 fF on X and 0.50 fF between Q
+       and QB, and its junctions differ (X +36%, Q -30%, the VVSS side of
+       M10 three times). The column driver's block bench with those
+       capacitors wrote 0 at ff in 0.994 ns instead of 0.855.
+     - serious (a binding row and the window rows)
+     - benches/extracted_loads.py writes every cell that these benches
+       draw as the extracted devices and wiring of a drawn cell; the
+       schematic's AD, AS, PD and PS are those of the drawing (design
+       notes 10.1). The write phases were not widened: no sample failed.
+     - write at ss, 30 samples: @@R1_WRITE@@. write_window, 30 samples at
+       every corner: worst @@R1_WW@@. The ff write margin halved from
+       0.28 ns, as the review expected; every sample is written and held.
+   * - R2
+     - The crossings run outside CI left out slow and skewed process at
+       1.65 V; the review measured 8.10% of VDD at ss 1.65 V 0 C and
+       7.07% at fs 1.65 V 70 C on the extracted array, and no half-select
+       figure had been taken over mismatch.
+     - serious (a binding row at the range's crossings)
+     - Rows half_select_ss_high and half_select_fs_high (signoff/
+       ottram.toml). The mismatch share is bounded with the column
+       driver's dip over 30 samples (benches/mismatch.toml). The drawn X
+       diffusion was not shrunk: the worst excursion stays more than 1%
+       of VDD below the limit (design notes 12.3).
+     - half_select, extracted, at 0.05 ns steps while the sequencer
+       works: @@R2_HS@@. Mismatch: the dip spans 4.32 to 5.39% of VDD
+       over 30 samples at ss against 4.85% without (sim), about 0.5% of
+       VDD on the worst of 30.
+   * - R3
+     - read_window_hold was 0.35 VDD less the inverter output, 465 to
+       571 mV whatever the bitline did; the setup row timed the inverter
+       against SAE at the sequencer's pin.
+     - serious (a row that could not fail)
+     - read_window_one: BL0 where the latch's own enable has fallen
+       through 10%, less the trip of that sample's own skewed inverter,
+       found by a ramp in the same transient; read_window_setup: the
+       latch node through the highest switching point of latch_switch
+       (0.73 VDD) before the latch's own enable falls through 90% (design
+       notes 10.2). tests/test_read_window_measures.py holds both to
+       signals of known crossing, in both orders of a worst pick, and
+       fails a missing input.
+     - read_window, 30 samples at every corner: @@R3_RW@@.
+   * - R4
+     - The model's read access is 84 to 85% a measured transient of the
+       sequencer; only the bitline term (2.5 to 4.2%) is an equation; its
+       failure probabilities came from normal fits carried 13 to 38
+       sigma out.
+     - serious (a row met in form only)
+     - Until the replica's equation replaces it, README and the
+       datasheet (section 6) say so; the model quotes each margin in
+       sigma with its sample count, and a probability only as the
+       Clopper-Pearson bound of its samples (design notes 11.3).
+     - model, every corner: @@R4_MODEL@@. Datasheet figure 3 draws margin
+       in sigma against supply at the supplies run.
+   * - R5
+     - At ss and 1.2 V a tap is about 4.4 ns and the last one falls just
+       before the next edge (pattern: 35 of 152 wrong); the sequencer
+       bench's margin_sae_wlen caught the write's WLEN and read -36 ns.
+     - serious (the stretch row)
+     - margin_sae_wlen searches from the read's own edge, and the bench
+       prints the read's WL width (design notes 11.2). The 1.2 V row
+       waits for replica timing (architecture, section 7).
+     - seq block bench at ss and 1.2 V (sim): margin_sae_wlen 4.73 ns,
+       wlen_read_ns 21.62, tap_ns 4.454, margin_rest 0.037 ns. Pattern
+       at ss and 1.2 V: @@R5_LOW@@ (stretch row, gates nothing).
+   * - R6
+     - With every bitline held low, hold leakage runs VVSS - M10 - X -
+       M9 - BL - the colio pull-down to VSS and never reaches VSSA; the
+       benches counted VSSA alone and held BL high.
+     - moderate (documentation of a met row)
+     - Every hold bench holds the bitlines as the macro does and counts
+       the array's current at VDDA and the VVSS lines; the whole macro's
+       standby stands beside it (design notes 11.1).
+     - hold at ff: @@R6_HOLD@@.
+   * - R7
+     - The coupling reduction was compared only on read access; 2,592
+       couplings from stored nodes to array lines are grounded.
+     - moderate (a margin unshown)
+     - None needed: the whole extraction reads 0.14% of VDD more.
+     - half_select at ss, 0.05 ns steps (sim): 8.71% of VDD on the whole
+       extraction (``-D extraction=array16x16``) against 8.57% on the
+       reduced one (design notes 12.3).
+   * - R8
+     - The landing's .ci/run took 102 to 108 minutes; a macro run holds
+       3.3 GB from its set-up, so six run at once, and every macro run
+       stepped at its 0.25 ns cap through the idle part of each cycle.
+     - serious (CI)
+     - The stepping runner (benches/stepping.py) holds the step fine
+       only while the sequencer works (design notes 12.1, 12.2); the
+       window benches run the accesses at a period set by the supply
+       (10.3); the window and write benches skip the operating point's
+       direct attempt (12.4).
+     - @@R8_CI@@
+   * - R9
+     - Figures with no run behind them; write_window rows claiming a read
+       the bench never made; a landing limit in README; budgets that
+       nothing enforced; a failure curve on a 1e-30 floor.
+     - minor (documentation)
+     - Each figure names its run (README section 3, datasheet section
+       5); the write_window rows hold the written state over the last
+       2 ns of each period and claim no read; the limit is gone; each
+       budget is a ``minutes`` key or a target; the curve shows margin in
+       sigma.
+     - Read against README, the datasheet and signoff/ottram.toml at the
+       revision of CI-1225.
+   * - R10
+     - layout/array16x16.py placed its tap columns after columns 4 and
+       10 whatever the width; at 32 columns a cell would lie about 37 um
+       from a tap.
+     - latent (before a larger array)
+     - The script derives the tap columns from the kit's latch-up reach
+       (15 um from a tap contact) and asserts it on the drawn positions
+       (design notes 11.4).
+     - ``signoff run signoff/array.toml`` in CI-1225: @@R10_ARRAY@@; at
+       32 and 64 columns the script places taps within 12.38 and 13.11 um.

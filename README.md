@@ -16,8 +16,13 @@ periphery (row decoder, column driver, column I/O, sense) is simulated from
 its schematic with the estimated runs from the array's edge to it
 (spice/wires.spice). The sequencer has a self-checking cocotb bench, a
 reset test of its synthesised netlist in Icarus and a run of the stock
-OpenROAD flow; a numpy and scipy model predicts read access and bit-failure
-probability against supply. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+OpenROAD flow; a numpy and scipy model predicts read access and the margins
+of a bit against supply. Of the model's read access, 83 to 87% is the
+sequencer's and row decoder's delay measured on their transistors; its only
+equation is the bitline term, and it quotes each margin as its distance
+from zero in sigma with its sample count, and a failure probability beyond
+the sampled range only as a bound (datasheet section 6). The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -55,7 +60,9 @@ read precharges only the four bitlines of its word (PRE_B of that word)
 before WL opens, and pulls them low again after it closes. Every window
 opens and closes on taps of a kit delay chain started by the rising clock
 edge, so no access lasts longer than the chain, whatever the clock's high
-time. A tap is about 0.75 ns at tt, 1.6 ns at ss and 0.45 ns at ff.
+time. A tap takes 0.79 ns at tt, 1.75 ns at ss, 0.49 ns at ff and 4.45 ns
+at ss and 1.2 V (tap_ns of the sequencer's block bench, kit cells with 10
+and 15 fF loads; `signoff sim` runs of design notes 11.2).
 
 | window | write | read |
 |---|---|---|
