@@ -361,7 +361,7 @@ longer is.
 
 *Fix.* The circuit fault sits in a schematic block: one data buffer of
 coldrv takes its second stage's gate from D0 instead of D0_B, so D0_T
-follows D0_B, no WLB line of columns 0 to 3 falls in a write of 1, and the
+follows D0_B, no WLB line of columns 0 to 3 rises in a write of 1, and the
 write bench's Q never reaches 90% (tests/faults/coldrv_data_gate.patch).
 
 4.4 Window rows judged at tt alone
