@@ -364,6 +364,12 @@ coldrv takes its second stage's gate from D0 instead of D0_B, so D0_T
 follows D0_B, no WLB line of columns 0 to 3 rises in a write of 1, and the
 write bench's Q never reaches 90% (tests/faults/coldrv_data_gate.patch).
 
+*Check on the drawn cells.* On the write bench with drawn cells (signoff
+sim runs at ss, 3 samples, revision 620170a), the patched copy gives no
+write_time_1 in any sample, since WLB0 never crosses 50%, and a write_time_0
+of 2.73 to 2.83 ns. The unpatched design gives 2.53 to 2.70 ns for the
+write of 1 and 2.73 to 2.83 ns for the write of 0.
+
 4.4 Window rows judged at tt alone
 ----------------------------------
 *Failed.* The read_window and write_window rows were meant to hold 30
