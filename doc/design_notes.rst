@@ -649,14 +649,29 @@ bitline needs WL's rise, and the VVSS driver's settling, in that term.
 
 9.3 Second circuit fault caught by the transistor row
 -----------------------------------------------------
-*Result.* The planted sense fault (tests/faults/sense_pullup_series.patch,
-the skewed inverter's three PMOS fingers in series) moves the model's
-sense term at ss from 0.85 to 2.41 ns and its read access from 10.27 to
-12.11 ns, and the extracted macro's from 10.71 to 12.55 ns (sim run of the
-model bench at ss on a patched copy). The model still agrees, within
-3.5%, so its own row cannot catch the fault; the read access row, whose
-figure the model predicts, does (12.55 ns against 12 at ss), and the
-fault is planted on that row.
+*Result.* The planted sense fault (tests/faults/sense_pullup_series.patch)
+draws the skewed inverter's three PMOS fingers at L = 1.5 um instead of
+0.15 um. In the model bench at ss it moves the sense term from 0.85 to
+3.14 ns, the inverter's trip point from 0.729 to 0.617 V and the model's
+read access from 9.68 to 12.32 ns, while the extracted macro's read in the
+same bench goes from 10.12 to 12.78 ns (signoff sim runs of the model
+bench at ss, revision 620170a, unpatched and on a patched copy). The model
+still agrees, within 3.6%, so its own row cannot catch the fault. The read
+access row, whose figure the model predicts, does: the read bench at ss
+gives 12.78 ns against 10.12 ns unpatched, with all 16 bits read right
+(signoff sim runs of the read bench at ss, revision 620170a, unpatched and
+on a patched copy).
+
+*Failed.* The fault was first planted as the three fingers wired in series.
+With the read bench stepped at 0.05 ns while the sequencer works, that
+form gives 11.93 ns at ss (signoff sim run of the read bench at ss,
+revision 620170a, on a patched copy), under the limit, so it was replaced.
+
+*Note.* A fault on this row must leave the read of 0 inside the latch's
+window. SAE falls 13.50 ns after the clock edge at ss (the sequencer deck
+of the unpatched model run above). A slip that delays the latch node past
+that point reads a wrong bit and leaves the row with a failed measure
+instead of a figure past 12 ns.
 
 9.4 Write margins of the model below the transistors'
 -----------------------------------------------------
