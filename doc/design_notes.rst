@@ -649,7 +649,7 @@ bitline needs WL's rise, and the VVSS driver's settling, in that term.
 
 9.3 Second circuit fault caught by the transistor row
 -----------------------------------------------------
-*Result.* The planted sense fault (tests/faults/sense_pullup_series.patch)
+*Result.* The planted sense fault (tests/faults/sense_pullup_length.patch)
 draws the skewed inverter's three PMOS fingers at L = 1.5 um instead of
 0.15 um. In the model bench at ss it moves the sense term from 0.85 to
 3.14 ns, the inverter's trip point from 0.729 to 0.617 V and the model's
