@@ -5,6 +5,10 @@
 * sequencer works, and up to the .tran limit while it idles.
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/checkerboard.spice
+* Device bypass, off in the fixture, is on here: this bench is judged on
+* its bits alone, and at ss and sf the pattern read every bit right with
+* it (design notes 12.4), in a fifth less CPU time on the read bench.
+.option bypass=1
 
 .tran 1n {t_end} 0 2n uic
 .end

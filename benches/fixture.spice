@@ -8,9 +8,10 @@
 
 * simulator
 * KLU roughly halves the run time of the 4,000-transistor macro. Device
-* bypass stays off. benches/stepping.py holds the step fine while the
-* sequencer works: in steps of 0.7 ns the sense latch could land on its
-* other state.
+* bypass stays off in the benches that time edges or take a margin;
+* pattern and checkerboard, judged on their bits, turn it on (design notes
+* 12.4). benches/stepping.py holds the step fine while the sequencer works:
+* in steps of 0.7 ns the sense latch could land on its other state.
 .option klu bypass=0
 
 * supplies

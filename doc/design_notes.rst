@@ -1051,6 +1051,9 @@ to 171 s with the access within 0.1 ps and the VVSS drop within 0.02 mV.
 The half-select excursion once moved by 1% of VDD with bypass (design
 review, section 3), so the benches that time edges or take a margin keep
 it off; the pattern and the checkerboard, judged on their bits, take it.
-@@PAT_BYP@@
+With bypass on, the pattern read all 152 bits right at ss and at sf, as
+the stepped runs without it and the capped runs had (sim runs of revision
+620170a with bypass on in the fixture), in 1,483 and 1,420 s of CPU
+(11,110 and 10,706 steps, 19 and 23 s of them before the first step).
 
 *State.* @@CI_STATE@@
