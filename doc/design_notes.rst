@@ -824,8 +824,14 @@ last window, the second write's margin moved by -47 to -74 ps, and by
 also showed how far the present step control is from exact there: moving
 only the reset and the first edge by 7 to 8 ns, far ahead of the access,
 moved the setup margin of sample 8 by 40 ps, and the capped bench and the
-shortened one differ by up to 0.1 ns in that figure at ss (table below).
-@@FF_SENTENCE@@
+shortened one differed by up to 0.1 ns in that figure at ss, in single
+samples run side by side with the same cells.
+The comparison against the capped benches was made on single samples
+only; the whole 30 samples at every corner were not run both ways, so the
+20 ps agreement is shown for the write margins (within 0.1 ps at ss,
+sample 2) and not for the read's setup margin at ss, where the capped
+bench is itself no reference to 20 ps. The setup margin there is 3.5 ns
+or more, so 0.1 ns does not decide the row.
 
 @@TIME_TABLE@@
 
@@ -1017,9 +1023,24 @@ hundred ps; steps of 0.25 ns smooth the edge of the line and the share.
 timing benches. The whole extraction, couplings kept, gave 8.71% at ss
 against 8.57% for the reduced one (R7; ``-D extraction=array16x16``, both
 at 0.05 ns). The column driver's dip on a WLA column at ss over 30
-samples (block bench, schematic) spans 4.32 to 5.39% of VDD against 4.85%
-without mismatch (sigma 0.30%), so mismatch adds about 0.5% of VDD to the
-worst of 30 (R2).
+samples spans 4.81 to 6.01% of VDD against 5.40% without mismatch (sigma
+0.33%), so mismatch adds about 0.6% of VDD to the worst of 30 (R2;
+``signoff sim benches/mismatch.toml coldrv --corner ss`` and ``signoff
+sim benches/blocks.toml coldrv --corner ss``, revision 1e59cb5, schematic
+cell with the drawn junctions; before the junctions followed the drawing
+the same runs gave 4.32 to 5.39% against 4.85%).
+
+At 1.65 V, the supply of the two rows added for the crossings, the
+reduced extraction reads 8.84% at ss (0 C) and 8.14% at fs (70 C), and the
+whole extraction 8.95% at ss (sim runs of half_select at ``--at
+vdd=1.65``, revisions 620170a and 1e59cb5, whose netlists are the same).
+The worst excursion is therefore ss at 1.65 V, 1.05% of VDD below the
+limit on the whole extraction and 1.16% on the reduced one that CI runs:
+outside the 1% band that calls for a smaller X diffusion (1.1), but not by
+much, and the mismatch share above would bring the worst of 30 cells to
+about 9.6%. The X diffusion is left as drawn here; it is the first
+change to make when the array is next drawn, and every run of the
+half-select rows is to be read against this margin.
 
 12.4 Where the run's time goes
 ------------------------------

@@ -298,12 +298,16 @@ runs of one bench at one corner, named in the design notes.
      - Rows half_select_ss_high and half_select_fs_high (signoff/
        ottram.toml). The mismatch share is bounded with the column
        driver's dip over 30 samples (benches/mismatch.toml). The drawn X
-       diffusion was not shrunk: the worst excursion stays more than 1%
-       of VDD below the limit (design notes 12.3).
+       diffusion was not shrunk: the worst excursion, ss at 1.65 V,
+       stays 1.05% of VDD below the limit on the whole extraction, just
+       outside the 1% band; with mismatch the worst of 30 cells would
+       stand near 9.6%, so the shrink is the first change of the next
+       drawing (design notes 12.3).
      - half_select, extracted, at 0.05 ns steps while the sequencer
-       works: @@R2_HS@@. Mismatch: the dip spans 4.32 to 5.39% of VDD
-       over 30 samples at ss against 4.85% without (sim), about 0.5% of
-       VDD on the worst of 30.
+       works: @@R2_HS@@. Whole extraction at ss and 1.65 V: 8.95%
+       (sim). Mismatch: the column driver's dip spans 4.81 to 6.01% of
+       VDD over 30 samples at ss against 5.40% without (sim), about 0.6%
+       of VDD on the worst of 30.
    * - R3
      - read_window_hold was 0.35 VDD less the inverter output, 465 to
        571 mV whatever the bitline did; the setup row timed the inverter
