@@ -358,10 +358,12 @@ runs of one bench at one corner, named in the design notes.
      - The coupling reduction was compared only on read access; 2,592
        couplings from stored nodes to array lines are grounded.
      - moderate (a margin unshown)
-     - None needed: the whole extraction reads 0.14% of VDD more.
+     - None needed: the whole extraction reads 0.11 to 0.14% of VDD
+       more.
      - half_select at ss, 0.05 ns steps (sim): 8.71% of VDD on the whole
        extraction (``-D extraction=array16x16``) against 8.57% on the
-       reduced one (design notes 12.3).
+       reduced one, and 8.95 against 8.84% at ss and 1.65 V (design notes
+       12.3).
    * - R8
      - The landing's .ci/run took 102 to 108 minutes; a macro run holds
        3.3 GB from its set-up, so six run at once, and every macro run
