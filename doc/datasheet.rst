@@ -25,7 +25,7 @@ every other row's virtual ground (VVSS) is held low, then WLB writes the
 ones. Column half-select is therefore safe, and the four words of a row are
 interleaved bit by bit.
 
-Each figure in this datasheet carries one of three tags.
+Each figure in this datasheet carries one of these tags.
 
 .. list-table::
    :header-rows: 1
@@ -37,10 +37,15 @@ Each figure in this datasheet carries one of three tags.
      - transistor simulation with the drawn 16 x 16 array's Magic extraction,
        the periphery on its schematic with the estimated runs from the
        array's edge (spice/wires.spice)
+   * - drawn cells, extracted loads
+     - transistor simulation in which every cell that the bench draws is the
+       drawn cell's extracted devices and wiring, and its lumped lines carry
+       the loads read from the extraction (benches/extracted_loads.py); the
+       periphery on its schematic
    * - schematic
-     - transistor simulation of the schematic cell; where a bench lumps its
-       lines, their loads are read from the extraction (named so); for the
-       sequencer, its RTL or its synthesised gate netlist
+     - transistor simulation of the schematic; the cell's junctions are
+       those of the drawing (named drawn junctions); for the sequencer, its
+       RTL or its synthesised gate netlist
    * - extracted (flow)
      - the sequencer's routed layout from the OpenROAD flow, timed with its
        extracted wire parasitics
@@ -227,21 +232,23 @@ The rows below are every row of the Ottram specification and the
 project's own rows, each with its limit, its value, its corner, the run
 that made it and its tag (section 1). Corners are those of the
 specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
-0 C and fs 1.35 V 70 C. Two runs made the figures:
+0 C and fs 1.35 V 70 C. The runs that made the figures:
 
-* CI-1224: the whole ``bash .ci/run`` in a fresh clone of revision
-  299504e on 24 December 2026 (102 minutes, SIGNOFF PASS), which ran
-  ``signoff run -j 6 signoff/ottram.toml`` and ``signoff run -j 6
-  signoff/array.toml``; README section 3 gives its times.
+* CI-1225: the whole ``bash .ci/run`` in a fresh clone of revision
+  db82685 on 25 December 2026 (91 minutes, SIGNOFF PASS
+  for the array and SIGNOFF OPEN for the macro, with the
+  column driver fault open in signoff/pending), which ran ``signoff run
+  -j 6 signoff/array.toml`` and ``signoff run -j 6 signoff/ottram.toml``;
+  README section 3 gives its times. The run before it, of revision
+  4122825, gave the same figures wherever both printed one.
 * sim: ``signoff sim signoff/ottram.toml BENCH --corner C`` of the bench
-  named, on 24 December 2026, for what the sign-off does not run; signoff
-  prints such a run as "not a sign-off".
-* sim-1225: runs on 25 December 2026 for the hold and model figures since
-  revised: ``signoff sim`` of the hold bench at ff, of array_hold at tt and
-  ss, of the model bench at the five corners and of the sequencer bench
-  (seq, ``benches/blocks.toml``) at tt, ss, ff and ss at 1.2 V, which are
-  not a sign-off, and the whole ``signoff run signoff/array.toml`` (DRC,
-  LVS, array_hold at ff and the layout fault; SIGNOFF PASS).
+  named, for what the sign-off does not run; signoff prints such a run as
+  "not a sign-off". The design notes name each one's revision.
+* sim-1225: runs of an earlier session of 25 December 2026 for the hold
+  split and the model's tables: ``signoff sim`` of the hold bench at ff,
+  of array_hold at tt and ss, of the model bench at the five corners and
+  of the sequencer bench (seq, ``benches/blocks.toml``) at tt, ss, ff and
+  ss at 1.2 V, before the schematic cell took the drawn junctions.
 
 5.1 Specification rows
 ----------------------
@@ -260,115 +267,118 @@ specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
      - 0 bit errors
      - 0 of 256 bits
      - tt
-     - CI-1224, checkerboard
+     - CI-1225, checkerboard
      - extracted
    * - Pattern, both polarities
      - 0 bit errors
      - 0 of 152 bits at each corner
      - all five
-     - CI-1224, pattern
+     - CI-1225, pattern
      - extracted
    * - Half-select excursion
      - at most 10% of VDD
-     - 8.22% worst; tt 7.55, ff 6.84, sf 6.93, fs 5.58
+     - 8.57% worst; tt 8.25, ff 7.77, sf 8.21, fs 8.29
      - ss worst
-     - CI-1224, half_select
+     - CI-1225, half_select
      - extracted
    * - Read SNM at 1.35 V, 30 samples
      - at least 250 mV
-     - 453.9 mV worst (sample 18); tt 529.8, ss 519.6, ff 543.5, fs 578.3
+     - 453.9 mV worst (sample 18); tt 529.8, ss 519.6, ff 543.5,
+       fs 578.3
      - sf worst
-     - CI-1224, rsnm
-     - schematic
+     - CI-1225, rsnm
+     - schematic (drawn junctions)
    * - Write time 0, 30 samples
      - at most 4 ns
-     - 2.56 ns (sample 24)
+     - 2.98 ns (sample 24)
      - ss
-     - CI-1224, write
-     - schematic, extracted line loads
+     - CI-1225, write
+     - drawn cells, extracted loads
    * - Write time 1, 30 samples
      - at most 4 ns
-     - 2.47 ns (sample 8)
+     - 2.82 ns (sample 27)
      - ss
-     - CI-1224, write
-     - schematic, extracted line loads
+     - CI-1225, write
+     - drawn cells, extracted loads
    * - Read access, CLK to DOUT
      - at most 12 ns
-     - 10.71 ns; VVSS drop 25 mV
+     - 10.12 ns; VVSS drop 14 mV
      - ss
-     - CI-1224, read
+     - CI-1225, read
      - extracted
    * - Hold leakage, array supply (VDDA and VVSS) / 256
      - at most 3 nA/bit
-     - 0.034 nA/bit; out of VSSA alone 0.030; a lone cell 0.033 nA; the
-       whole macro (VDD and VDDA) 0.45 nA/bit
+     - 0.034 nA/bit; out of VSSA alone 0.030 and a lone cell
+       0.028 / 0.039 nA; the whole macro (VDD and VDDA)
+       0.45 nA/bit
      - ff
-     - sim-1225, hold
+     - CI-1225, hold
      - extracted
    * - Supply current, writes and reads at 20 MHz
      - at most 50 uA
-     - 45.1 uA
+     - 45.2 uA
      - tt
-     - CI-1224, power
+     - CI-1225, power
      - extracted
    * - Model read access against the transistors
      - within 15%
-     - 5.47% worst; ss 4.09, ff 1.33, sf 3.83, fs 3.78
-     - tt worst
-     - CI-1224, model
+     - 4.64% worst; tt 4.48, ss 4.35, ff 4.12, fs 4.18
+     - sf worst
+     - CI-1225, model
      - model against extracted
    * - Sequencer bench (cocotb, RTL)
      - 0 failures
      - 0 in 11,435 checks of 210 accesses, 1,630 window edges
      - none (logic)
-     - CI-1224, seq_bench
+     - CI-1225, seq_bench
      - schematic (RTL)
    * - Reset test (Icarus)
      - 0 unknown outputs
      - 0 of 50 output bits read
      - none (logic)
-     - CI-1224, seq_reset
+     - CI-1225, seq_reset
      - schematic (gate netlist)
    * - Flow: route violations
      - 0
      - 0
      - one routed layout
-     - CI-1224, flow
+     - CI-1225, flow
      - extracted (flow)
    * - Flow: setup and hold slack, 5% derate
      - at least 0 ns
      - setup 1.37 ns, hold 2.68 ns
      - ss_n40C_1v35
-     - CI-1224, flow
+     - CI-1225, flow
      - extracted (flow)
    * - Flow: setup and hold slack, 5% derate
      - at least 0 ns
      - setup 3.84 ns, hold 0.56 ns
      - ff_n40C_1v65
-     - CI-1224, flow
+     - CI-1225, flow
      - extracted (flow)
    * - Retention voltage (stretch)
      - at most 0.55 V
      - 0.35 V worst; tt 0.15, ss 0.30, ff 0.125, fs 0.25
      - sf worst
-     - CI-1224, drv
-     - schematic
+     - CI-1225, drv
+     - schematic (drawn junctions)
    * - Pattern at 1.2 V (stretch)
      - 0 bit errors
-     - 35 of 152 bits wrong (missed; the stretch row gates nothing)
+     - 23 of 152 bits wrong (missed; the stretch row gates
+       nothing)
      - ss at 1.2 V
-     - CI-1224, pattern
+     - CI-1225, pattern
      - extracted
 
-The drawn array alone (CI-1224, ``signoff run signoff/array.toml``,
-SIGNOFF PASS) has zero DRC errors in KLayout and Magic and matches its
-schematic in LVS. In hold, with every line at the macro's hold level
-through a driver of its own, it draws 0.029 nA/bit at ff, 0.0087 at tt
-and 0.0073 at ss from VDDA and its VVSS lines (sim-1225, array_hold,
-extracted).
+The drawn array alone (CI-1225, ``signoff run signoff/array.toml``,
+SIGNOFF PASS) has zero DRC errors in KLayout and Magic and
+matches its schematic in LVS. In hold, with every line at the macro's hold
+level through a driver of its own and the bitlines low, it draws
+0.029 nA/bit at ff (CI-1225, array_hold), and 0.0087 at tt and 0.0073
+at ss (sim-1225), from VDDA and its VVSS lines.
 
-5.2 Orderings and windows (the project's own rows)
---------------------------------------------------
+5.2 Orderings, crossings and windows (the project's own rows)
+-------------------------------------------------------------
 
 Each margin is taken in the macro or through the sequencer's own windows
 at that corner; the value is the worst corner's, with the others after it.
@@ -385,74 +395,102 @@ at that corner; the value is the worst corner's, with the others after it.
      - Tag
    * - Read precharge off before WL rises
      - at least 0
-     - 1.06; tt 1.81, ss 3.56, sf 3.23, fs 1.97
+     - 1.06; tt 1.66, ss 3.32, sf 3.14, fs 2.01
      - ff worst
-     - CI-1224, pattern
+     - CI-1225, order
      - extracted
    * - Other rows' VVSS above 90% before WLB rises
      - at least 0
-     - 0.36; tt 0.57, ss 1.40, sf 1.47, fs 0.72
+     - 0.29; tt 0.53, ss 1.29, sf 1.23, fs 0.72
      - ff worst
-     - CI-1224, pattern
+     - CI-1225, order
      - extracted
    * - WLB falls before WL
      - at least 0
-     - 0.71; tt 1.10, ss 2.41, sf 2.52, fs 1.39
+     - 0.71; tt 1.11, ss 2.39, sf 2.28, fs 1.36
      - ff worst
-     - CI-1224, pattern
+     - CI-1225, order
      - extracted
    * - SAE closes the latch before WL falls
      - at least 0
-     - 1.05; tt 1.53, ss 3.19, sf 2.85, fs 1.76
+     - 0.94; tt 1.38, ss 2.72, sf 2.53, fs 1.70
      - ff worst
-     - CI-1224, pattern
+     - CI-1225, order
      - extracted
    * - WL of a read falls before its bitlines are pulled low
      - at least 0
-     - 0.36; tt 0.96, ss 2.69, sf 2.64, fs 1.43
+     - 0.63; tt 1.06, ss 2.71, sf 2.57, fs 1.27
      - ff worst
-     - CI-1224, pattern
+     - CI-1225, order
      - extracted
-   * - Read of 0: inverter through 50% before SAE falls, 30 samples
+   * - Half-select excursion at 1.65 V
+     - at most 10% of VDD
+     - 8.84% at ss, 0 C; 8.14% at fs, 70 C
+     - ss and fs at 1.65 V
+     - CI-1225, half_select
+     - extracted
+   * - Read of 0: latch node through 0.73 VDD before the
+       latch's own enable falls through 90%, 30 samples
      - at least 0
-     - 1.00 (sample 28); tt 1.64, ss 4.10, sf 4.05, fs 1.89
+     - 0.83 (sample 3); tt 1.35, ss 3.57, sf 3.48, fs 1.56
      - ff worst
-     - CI-1224, read_window
-     - schematic, extracted line loads
-   * - Read of 1: inverter below the latch's switching point at SAE close, 30 samples
+     - CI-1225, read_window
+     - drawn cells, extracted loads
+   * - Read of 1: BL above the sample's own inverter trip
+       when the latch's own enable has fallen through 10%,
+       30 samples
      - at least 0 mV
-     - 465 mV (sample 8); tt 519, ss 467, ff 571, sf 468
+     - 387 mV (sample 8); tt 604, ss 550, ff 638, sf 667
      - fs worst
-     - CI-1224, read_window
-     - schematic, extracted line loads
+     - CI-1225, read_window
+     - drawn cells, extracted loads
+   * - Each read's windows closed before the next edge,
+       30 samples
+     - at least 0
+     - 6.29 (sample 18); tt 8.98, ss 29.6, sf 30.9, fs 38.9
+     - ff worst
+     - CI-1225, read_window
+     - drawn cells, extracted loads
    * - Both reads captured right, 30 samples
      - 0 bit errors
      - 0 in all 150 samples
      - all five
-     - CI-1224, read_window
-     - schematic, extracted line loads
-   * - Write 0: QB at 90% before WLA falls through 50%, 30 samples
+     - CI-1225, read_window
+     - drawn cells, extracted loads
+   * - Write 0: QB at 90% before WLA falls through 50%,
+       30 samples
      - at least 0
-     - 0.28 (sample 1); tt 0.51, ss 1.80, sf 1.08, fs 0.76
+     - 0.14 (sample 5); tt 0.29, ss 1.47, sf 0.61, fs 0.55
      - ff worst
-     - CI-1224, write_window
-     - schematic, extracted line loads
-   * - Write 1: Q at 90% before WLB falls through 50%, 30 samples
+     - CI-1225, write_window
+     - drawn cells, extracted loads
+   * - Write 1: Q at 90% before WLB falls through 50%,
+       30 samples
      - at least 0
-     - 0.31 (sample 1); tt 0.53, ss 1.86, sf 1.18, fs 0.70
+     - 0.18 (sample 12); tt 0.35, ss 1.49, sf 0.60, fs 0.57
      - ff worst
-     - CI-1224, write_window
-     - schematic, extracted line loads
-   * - Written state held after its cycle and the read after it
+     - CI-1225, write_window
+     - drawn cells, extracted loads
+   * - WL of each write fallen before the held state is
+       watched, 30 samples
+     - at least 0
+     - 3.94 (sample 18); tt 6.43, ss 26.8, sf 28.1, fs 36.3
+     - ff worst
+     - CI-1225, write_window
+     - drawn cells, extracted loads
+   * - Written 0 and written 1 held over the last 2 ns of
+       their periods, 30 samples
      - 1
      - 1 in all 150 samples, each write
      - all five
-     - CI-1224, write_window
-     - schematic, extracted line loads
+     - CI-1225, write_window
+     - drawn cells, extracted loads
 
-Below 1.35 V at ss the pattern bench (extracted, sim, ``--at
-vdd=1.25,1.3``) read every bit right at 1.3 V and at 1.25 V, and 35 of 152
-wrong at 1.2 V: the macro works at ss down to 1.25 V at 20 MHz.
+Below 1.35 V at ss the pattern bench (extracted, sim runs of an earlier
+revision with the step capped at 0.25 ns, ``--at vdd=1.25,1.3``) read
+every bit right at 1.3 V and at 1.25 V; at 1.2 V it
+reads 23 of 152 wrong (CI-1225, the stretch row): the macro works at ss
+down to 1.25 V at 20 MHz.
 
 6. Model
 ========
@@ -464,8 +502,10 @@ runs, at one corner, the block simulations that give every parameter,
 then the model, then the extracted macro's read that the model is judged
 against, all in the same run folder. Every figure of this section is
 tagged model unless named otherwise, and comes from the model bench's
-runs at the five corners in sim-1225 (section 5), whose read access
-figures equal those of CI-1224 to the last digit.
+runs at the five corners in sim-1225 (section 5), made before the
+schematic cell took the drawn junctions; the model row of CI-1225, with
+the cell's junctions as drawn, agrees within 4.12 to 4.64% at the five
+corners (section 5.1).
 
 The model is stated here as it is. Its read access is a sum of four
 terms, and three of them are delays measured in transistor transients,
@@ -781,10 +821,10 @@ sequencer are drawn; the rest is an estimate, labelled as one.
    * - array16x16
      - 3,594
      - drawn: 60.48 x 59.42 um with its tap columns, the cell 3.51 x 3.68 um
-       (layout/array16x16.py; CI-1224, signoff/array.toml DRC and LVS clean)
+       (layout/array16x16.py; CI-1225, signoff/array.toml DRC and LVS clean)
    * - ottram_seq
      - 2,178
-     - routed by the OpenROAD flow (CI-1224, flow): die 2,177.6 um2, core
+     - routed by the OpenROAD flow (CI-1225, flow): die 2,177.6 um2, core
        1,726.7 um2, 69 cells of 743.2 um2
    * - rowdec, coldrv, 16 colio, 4 sense
      - 2,465, estimate
@@ -818,7 +858,9 @@ RUN=FOLDER``) from the printed figures of the model bench at the five
 corners and the butterfly sweeps of the rsnm bench; the script writes the
 PNG files of doc/. The model curves were drawn from the model bench's
 sim-1225 runs, the butterfly from CI-1224 (the same seeds drew it again
-unchanged from rsnm runs at tt and sf on 25 December 2026).
+unchanged from rsnm runs at tt and sf on 25 December 2026), before the
+schematic cell took the drawn junctions, which left the read SNM and the
+retention voltage where they were (design notes 10.1).
 
 .. figure:: read_access.png
    :width: 70%

@@ -370,6 +370,22 @@ write_time_1 in any sample, since WLB0 never crosses 50%, and a write_time_0
 of 2.73 to 2.83 ns. The unpatched design gives 2.53 to 2.70 ns for the
 write of 1 and 2.73 to 2.83 ns for the write of 0.
 
+*Failed again.* In the whole CI run of revision 4122825 (101 minutes,
+SIGNOFF FAIL on this fault alone; the run before CI-1225) the faults check
+did not count that as a catch: with no WLB rise the write bench's measure fails, the bench exits
+with an error in all 30 samples, and an error of write_time_1 is not the
+row going from pass to fail. A slower line instead of a missing one was
+tried once: the line driver's pull-up drawn at L = 2.5 um instead of 0.25
+(the decimal slip of 9.3) kept WLA under 50% through the bench's 10 ns
+window, so that run gave no value either (signoff sim of the write bench
+at ss, 2 samples, on a patched copy of revision 3e77ce1). The column
+I/O's bitline pull-down at L = 1.5 um instead of 0.15 slowed the writes
+too little to be caught: 3.33 ns for write 0 and 3.11 ns for write 1 at
+worst of the same two samples (against 2.83 and 2.70 ns; the same run on
+revision db82685). The fault stays
+planted and run, and is listed open in signoff/pending until a slip is
+found that leaves the write measurable and past 4 ns.
+
 4.4 Window rows judged at tt alone
 ----------------------------------
 *Failed.* The read_window and write_window rows were meant to hold 30
@@ -781,7 +797,25 @@ its switching point within the 4 ns close of that bench (2.4). In a read of
 tests/test_read_window_measures.py holds both figures to signals of known
 crossings.
 
-@@READ_TABLE@@
+The new rows at every corner, worst of 30 samples (sample in brackets),
+from CI-1225 (README section 3; read_window with drawn cells and the
+extracted line loads):
+
+======  ================  ==================  ==================
+corner  setup_ns          one_margin_mv       trip, mV
+======  ================  ==================  ==================
+tt      1.35 (3)          604 (8)             790 to 878
+ss      3.57 (3)          550 (8)             696 to 782
+ff      0.83 (3)          638 (8)             925 to 996
+sf      3.48 (3)          667 (8)             579 to 665
+fs      1.56 (9)          387 (8)             862 to 948
+======  ================  ==================  ==================
+
+Sample 8 has the highest trip at every corner and sets the read-of-1
+margin; at fs, where the weak NMOS and strong PMOS raise the trip
+furthest toward VDD (948 mV, 0.70 of VDD), the margin is smallest. The old setup
+row read 1.00 ns at ff against the sequencer's SAE pin; on the latch's own
+enable and the latch node it reads 0.83 ns.
 
 10.3 Window benches over their time
 -----------------------------------
@@ -833,7 +867,22 @@ sample 2) and not for the read's setup margin at ss, where the capped
 bench is itself no reference to 20 ps. The setup margin there is 3.5 ns
 or more, so 0.1 ns does not decide the row.
 
-@@TIME_TABLE@@
+The time of a sample, ngspice's elapsed total with six runs at a time on
+the 8 cores, before (CI-1224: schematic cell, 20 MHz timeline, capped) and
+after (CI-1225: drawn cells, shortened timeline, the operating point sent
+straight to gmin stepping):
+
+=================  ================  ================================
+bench              CI-1224, s        CI-1225, s (slowest corner)
+=================  ================  ================================
+read_window        45 to 80          47 to 67 (sf)
+write_window       41 to 58          36 to 62 (sf)
+=================  ================  ================================
+
+The drawn cells took back most of what the shorter timeline saved: 31
+drawn cells add their wiring nodes and couplings to each deck, and the
+whole 300 samples still take 260 CPU minutes, 141 of them for
+read_window (design notes 12.4).
 
 
 11. Hold and the model
@@ -1077,4 +1126,18 @@ the stepped runs without it and the capped runs had (sim runs of revision
 620170a with bypass on in the fixture), in 1,483 and 1,420 s of CPU
 (11,110 and 10,706 steps, 19 and 23 s of them before the first step).
 
-*State.* @@CI_STATE@@
+*State.* The whole CI run (CI-1225, README section 3) took 91
+minutes and about 515 CPU minutes with six runs at a time, against 102
+and 585 at CI-1224, with more checked than then: the half-select rows at
+1.65 V, every half-select run at 0.05 ns steps, the order bench at five
+corners and the drawn cells in the write and window benches. The
+project's target of 60 minutes is missed and stays open in signoff/pending
+(ci:minutes). What is left is simulated work: 260 CPU minutes in the
+300 window samples, 117 in the six pattern runs and 41 in the seven
+half-select runs. Not tried yet: the stepping runner in the window
+benches, whose idle periods between accesses still step at 0.25 ns under
+trtol = 1 (about a fifth of their time points at ss); one deck a sample
+for the read and the write window, which would read the deck and solve
+the operating point once instead of twice (about 20 s a sample); and more
+runs at once, which the 3.4 GB of a macro run rules out on this machine
+while six macro runs can meet.

@@ -286,8 +286,12 @@ runs of one bench at one corner, named in the design notes.
        draw as the extracted devices and wiring of a drawn cell; the
        schematic's AD, AS, PD and PS are those of the drawing (design
        notes 10.1). The write phases were not widened: no sample failed.
-     - write at ss, 30 samples: @@R1_WRITE@@. write_window, 30 samples at
-       every corner: worst @@R1_WW@@. The ff write margin halved from
+     - write at ss, 30 samples: 2.98 ns for write 0 (sample 24) and 2.82 ns for write 1
+       (sample 27), against 2.56 and 2.47 ns on the schematic cell in
+       CI-1224 (CI-1225). write_window, 30 samples at
+       every corner: worst 0.14 ns for write 0 (ff,
+       sample 5) and 0.18 ns for write 1 (ff, sample 12), against 0.28
+       and 0.31 ns on the schematic cell in CI-1224 (CI-1225). The ff write margin halved from
        0.28 ns, as the review expected; every sample is written and held.
    * - R2
      - The crossings run outside CI left out slow and skewed process at
@@ -304,7 +308,8 @@ runs of one bench at one corner, named in the design notes.
        stand near 9.6%, so the shrink is the first change of the next
        drawing (design notes 12.3).
      - half_select, extracted, at 0.05 ns steps while the sequencer
-       works: @@R2_HS@@. Whole extraction at ss and 1.65 V: 8.95%
+       works: 8.84% at ss and 8.14% at fs, 1.65 V (CI-1225);
+       7.77 to 8.57% at the five corners. Whole extraction at ss and 1.65 V: 8.95%
        (sim). Mismatch: the column driver's dip spans 4.81 to 6.01% of
        VDD over 30 samples at ss against 5.40% without (sim), about 0.6%
        of VDD on the worst of 30.
@@ -321,7 +326,9 @@ runs of one bench at one corner, named in the design notes.
        notes 10.2). tests/test_read_window_measures.py holds both to
        signals of known crossing, in both orders of a worst pick, and
        fails a missing input.
-     - read_window, 30 samples at every corner: @@R3_RW@@.
+     - read_window, 30 samples at every corner: setup margin 0.83 ns worst (ff,
+       sample 3), read-of-1 margin 387 mV worst (fs, sample 8), both
+       reads right in all 150 samples (CI-1225).
    * - R4
      - The model's read access is 84 to 85% a measured transient of the
        sequencer; only the bitline term (2.5 to 4.2%) is an equation; its
@@ -332,7 +339,7 @@ runs of one bench at one corner, named in the design notes.
        datasheet (section 6) say so; the model quotes each margin in
        sigma with its sample count, and a probability only as the
        Clopper-Pearson bound of its samples (design notes 11.3).
-     - model, every corner: @@R4_MODEL@@. Datasheet figure 3 draws margin
+     - model, every corner: agreement within 4.12 to 4.64% (CI-1225). Datasheet figure 3 draws margin
        in sigma against supply at the supplies run.
    * - R5
      - At ss and 1.2 V a tap is about 4.4 ns and the last one falls just
@@ -344,7 +351,7 @@ runs of one bench at one corner, named in the design notes.
        waits for replica timing (architecture, section 7).
      - seq block bench at ss and 1.2 V (sim): margin_sae_wlen 4.73 ns,
        wlen_read_ns 21.62, tap_ns 4.454, margin_rest 0.037 ns. Pattern
-       at ss and 1.2 V: @@R5_LOW@@ (stretch row, gates nothing).
+       at ss and 1.2 V: 23 of 152 wrong (CI-1225) (stretch row, gates nothing).
    * - R6
      - With every bitline held low, hold leakage runs VVSS - M10 - X -
        M9 - BL - the colio pull-down to VSS and never reaches VSSA; the
@@ -353,7 +360,8 @@ runs of one bench at one corner, named in the design notes.
      - Every hold bench holds the bitlines as the macro does and counts
        the array's current at VDDA and the VVSS lines; the whole macro's
        standby stands beside it (design notes 11.1).
-     - hold at ff: @@R6_HOLD@@.
+     - hold at ff: 0.034 nA/bit at VDDA and VVSS, out of VSSA alone
+       0.030, the whole macro 0.45 nA/bit (CI-1225; design notes 11.1).
    * - R7
      - The coupling reduction was compared only on read access; 2,592
        couplings from stored nodes to array lines are grounded.
@@ -374,7 +382,11 @@ runs of one bench at one corner, named in the design notes.
        window benches run the accesses at a period set by the supply
        (10.3); the window and write benches skip the operating point's
        direct attempt (12.4).
-     - @@R8_CI@@
+     - CI-1225: 91 minutes and about 515 CPU minutes,
+       against 102 and 585 at CI-1224, with the half-select rows at
+       1.65 V, the order bench and the drawn cells added. The 60-minute
+       target is missed and stays open (signoff/pending, ci:minutes;
+       design notes 12.4).
    * - R9
      - Figures with no run behind them; write_window rows claiming a read
        the bench never made; a landing limit in README; budgets that
@@ -395,5 +407,6 @@ runs of one bench at one corner, named in the design notes.
      - The script derives the tap columns from the kit's latch-up reach
        (15 um from a tap contact) and asserts it on the drawn positions
        (design notes 11.4).
-     - ``signoff run signoff/array.toml`` in CI-1225: @@R10_ARRAY@@; at
+     - ``signoff run signoff/array.toml`` in CI-1225: SIGNOFF PASS (DRC, LVS,
+       array_hold, the layout fault); at
        32 and 64 columns the script places taps within 12.38 and 13.11 um.

@@ -96,21 +96,25 @@ The macro's ports are listed in the table below.
 ## 3. Results
 
 Each figure below comes from one whole `bash .ci/run` in a fresh clone of
-this repository at revision 299504e, which ran `signoff run -j 6
-signoff/ottram.toml` and `signoff run -j 6 signoff/array.toml` (bench and
-corners named; the run of 24 December 2026, 102 minutes from clone to
-end, SIGNOFF PASS for both). Every macro figure is extracted: the drawn
-array's extraction stands in every macro bench, with the periphery on its
-schematic and the estimated runs from the array's edge
-(spice/wires.spice). The cell benches (rsnm, drv) and the write bench's
-cell are the schematic cell, the write bench with its line loads read from
-the extraction. The model row compares the model with the extracted
-macro; the sequencer bench runs the RTL and the reset test the synthesised
-gate netlist (schematic), and the flow's figures come from its routed
-layout with extracted wires. The datasheet (doc/datasheet.rst, section 5)
-tags each figure with its run. Corners are those of the specification: tt
-1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf and fs 1.35 V at 0 C and
-70 C.
+this repository at revision db82685, with an empty HOME, which ran `signoff
+run -j 6 signoff/array.toml` and `signoff run -j 6 signoff/ottram.toml`
+(the run of 25 December 2026, CI-1225 in the datasheet: 91 minutes
+from clone to end, SIGNOFF PASS for the array and SIGNOFF
+OPEN for the macro, whose only open item is the column driver fault of
+signoff/pending). Every macro figure is extracted: the
+drawn array's extraction stands in every macro bench, with the periphery on
+its schematic and the estimated runs from the array's edge
+(spice/wires.spice). Every cell and window figure is taken on the drawn
+cell: the write, write_window and read_window benches carry the extracted
+devices and wiring of drawn cells, and the line loads of the extraction
+(benches/extracted_loads.py); rsnm and drv, which are DC, take the
+schematic cell, whose junctions are those of the drawing. The model row
+compares the model with the extracted macro; the sequencer bench runs the
+RTL and the reset test the synthesised gate netlist, and the flow's figures
+come from its routed layout with extracted wires. The datasheet
+(doc/datasheet.rst, section 5) tags each figure with its run. Corners are
+those of the specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C,
+sf and fs 1.35 V at 0 C and 70 C.
 
 The table gives every row of the specification.
 
@@ -118,110 +122,120 @@ The table gives every row of the specification.
 |---|---|---|---|---|
 | Checkerboard, 64 words at 20 MHz | 0 bit errors | 0 of 256 bits | checkerboard, tt, extracted | met |
 | Pattern, both polarities | 0 bit errors | 0 of 152 bits at each corner | pattern, all five, extracted | met |
-| Half-select excursion | at most 10% of VDD | 8.22% worst (ss); 7.55 tt, 6.84 ff, 6.93 sf, 5.58 fs | half_select, all five, extracted | met |
-| Read SNM at 1.35 V, 30 samples | at least 250 mV | 453.9 mV worst (sf, sample 18); tt 529.8, ss 519.6, ff 543.5, fs 578.3 | rsnm, all five, schematic cell | met |
-| Write time 0, 30 samples | at most 4 ns | 2.56 ns (sample 24) | write, ss, schematic cell, extracted line loads | met |
-| Write time 1, 30 samples | at most 4 ns | 2.47 ns (sample 8) | write, ss, schematic cell, extracted line loads | met |
-| Read access, clock to DOUT | at most 12 ns | 10.71 ns; VVSS drop 25 mV | read, ss, extracted | met |
-| Hold leakage, out of VSSA / 256 | at most 3 nA/bit | 0.031 nA/bit; lone cell 0.032 nA | hold, ff, extracted | met |
-| Supply current, writes and reads at 20 MHz | at most 50 uA | 45.1 uA | power, tt, extracted | met |
-| Model read access against transistors | within 15% | 5.47% worst (tt); ss 4.09, ff 1.33, sf 3.83, fs 3.78 | model, all five, model against extracted | met |
-| Sequencer bench (cocotb, RTL) | 0 failures | 0 in 11,435 checks of 210 accesses, 1,630 window edges | seq_bench, one run, schematic (RTL) | met |
-| Reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 of 50 output bits read | seq_reset, one run, schematic (gate netlist) | met |
-| Flow: route violations | 0 | 0 | flow, one routed layout, extracted (flow) | met |
-| Flow: setup and hold slack, slow corner (ss_n40C_1v35, 5% derate) | at least 0 ns | setup 1.37 ns, hold 2.68 ns | flow, routed, extracted (flow) | met |
-| Flow: setup and hold slack, fast corner (ff_n40C_1v65, 5% derate) | at least 0 ns | setup 3.84 ns, hold 0.56 ns | flow, routed, extracted (flow) | met |
-| Retention voltage (stretch) | at most 0.55 V | 0.35 V worst (sf); tt 0.15, ss 0.30, ff 0.125, fs 0.25 | drv, all five, schematic cell | met |
-| Pattern at 1.2 V (stretch) | 0 bit errors | 35 of 152 bits wrong | pattern, ss at 1.2 V, extracted | missed, gates nothing |
+| Half-select excursion | at most 10% of VDD | 8.57% worst (ss); tt 8.25, ff 7.77, sf 8.21, fs 8.29 | half_select, all five, extracted | met |
+| Read SNM at 1.35 V, 30 samples | at least 250 mV | 453.9 mV worst (sf, sample 18); tt 529.8, ss 519.6, ff 543.5, fs 578.3 | rsnm, all five, schematic cell with drawn junctions | met |
+| Write time 0, 30 samples | at most 4 ns | 2.98 ns (sample 24) | write, ss, drawn cells, extracted line loads | met |
+| Write time 1, 30 samples | at most 4 ns | 2.82 ns (sample 27) | write, ss, drawn cells, extracted line loads | met |
+| Read access, clock to DOUT | at most 12 ns | 10.12 ns; VVSS drop 14 mV | read, ss, extracted | met |
+| Hold leakage, array at VDDA and VVSS / 256 | at most 3 nA/bit | 0.034 nA/bit; out of VSSA alone 0.030; a lone cell 0.028 / 0.039 nA; whole macro at VDD and VDDA 0.45 nA/bit | hold, ff, extracted | met |
+| Supply current, writes and reads at 20 MHz | at most 50 uA | 45.2 uA | power, tt, extracted | met |
+| Model read access against transistors | within 15% | 4.64% worst (sf); tt 4.48, ss 4.35, ff 4.12, fs 4.18 | model, all five, model against extracted | met |
+| Sequencer bench (cocotb, RTL) | 0 failures | 0 in 11,435 checks of 210 accesses, 1,630 window edges | seq_bench, one run, RTL | met |
+| Reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 of 50 output bits read | seq_reset, one run, gate netlist | met |
+| Flow: route violations | 0 | 0 | flow, one routed layout | met |
+| Flow: setup and hold slack, slow corner (5% derate) | at least 0 ns | setup 1.37 ns, hold 2.68 ns (ss_n40C_1v35) | flow, routed | met |
+| Flow: setup and hold slack, fast corner (5% derate) | at least 0 ns | setup 3.84 ns, hold 0.56 ns (ff_n40C_1v65) | flow, routed | met |
+| Retention voltage (stretch) | at most 0.55 V | 0.35 V worst (sf); tt 0.15, ss 0.30, ff 0.125, fs 0.25 | drv, all five, schematic cell with drawn junctions | met |
+| Pattern at 1.2 V (stretch) | 0 bit errors | 23 of 152 bits wrong | pattern, ss at 1.2 V, extracted | missed, gates nothing |
 
-The drawn array alone (`signoff run signoff/array.toml`, SIGNOFF PASS):
-zero DRC errors in KLayout and Magic, an LVS match, and hold leakage at ff
-of 0.029 nA/bit (array_hold, lines at their hold levels through kit
-buffers, extracted). The cell is 3.51 x 3.68 um, the array 60.48 x 59.42 um
-(3,594 um2) with its tap columns (doc/array16x16_layout.png,
-doc/sedf10t_layout.png).
+The drawn array alone (`signoff run signoff/array.toml`, SIGNOFF
+PASS in the same run): zero DRC errors in KLayout and Magic,
+an LVS match, the planted layout fault caught, and hold leakage at ff of
+0.029 nA/bit at VDDA and the VVSS lines (array_hold, bitlines held low
+as in the macro, lines at their hold levels through kit buffers,
+extracted). The cell is 3.51 x 3.68 um, the array 60.48 x 59.42 um (3,594
+um2) with its tap columns (doc/array16x16_layout.png,
+doc/sedf10t_layout.png). The whole macro's standby current at ff is 0.450
+nA/bit at VDD and VDDA (the hold bench in the same run; design notes
+11.1), most of it in the periphery.
 
-Below 1.35 V at ss, the pattern (extracted) read every bit right at 1.3 V
-and at 1.25 V (`signoff sim signoff/ottram.toml pattern --corner ss --at
-vdd=1.25,1.3`) and 35 of 152 wrong at 1.2 V, so the macro works at ss down
-to 1.25 V at 20 MHz (design notes 3.3).
-
-The project's own rows hold the orderings of the access, the read window
-and the write window.
+The project's own rows hold the orderings of the access, the half-select
+excursion at the top of the supply range, and the read and write windows.
 
 | Row | Limit | Result | Bench, corners | Status |
 |---|---|---|---|---|
-| Read precharge off before WL rises | at least 0 ns | 1.06 ns (ff); tt 1.81, ss 3.56, sf 3.23, fs 1.97 | pattern, all five, extracted | met |
-| Other rows' VVSS above 90% before WLB rises | at least 0 ns | 0.36 ns (ff); tt 0.57, ss 1.40, sf 1.47, fs 0.72 | pattern, all five, extracted | met |
-| WLB falls before WL | at least 0 ns | 0.71 ns (ff); tt 1.10, ss 2.41, sf 2.52, fs 1.39 | pattern, all five, extracted | met |
-| SAE closes the latch before WL falls | at least 0 ns | 1.05 ns (ff); tt 1.53, ss 3.19, sf 2.85, fs 1.76 | pattern, all five, extracted | met |
-| WL of a read falls before its bitlines are pulled low | at least 0 ns | 0.36 ns (ff); tt 0.96, ss 2.69, sf 2.64, fs 1.43 | pattern, all five, extracted | met |
-| Read of 0: skewed inverter through 50% before SAE falls, 30 samples | at least 0 ns | 1.00 ns (ff, sample 28); tt 1.64, ss 4.10, sf 4.05, fs 1.89 | read_window, all five, extracted loads | met |
-| Read of 1: inverter output below the latch's switching point at SAE close, 30 samples | at least 0 mV | 465 mV (fs, sample 8); tt 519, ss 467, ff 571, sf 468 | read_window, all five, extracted loads | met |
-| Both reads captured right, 30 samples | 0 bit errors | 0 in all 150 samples | read_window, all five, extracted loads | met |
-| Write 0: QB at 90% before WLA falls through 50%, 30 samples | at least 0 ns | 0.28 ns (ff, sample 1); tt 0.51, ss 1.80, sf 1.08, fs 0.76 | write_window, all five, extracted loads | met |
-| Write 1: Q at 90% before WLB falls through 50%, 30 samples | at least 0 ns | 0.31 ns (ff, sample 1); tt 0.53, ss 1.86, sf 1.18, fs 0.70 | write_window, all five, extracted loads | met |
-| Written state held after its cycle and the read after it | 1 | 1 in all 150 samples, each write | write_window, all five, extracted loads | met |
+| Read precharge off before WL rises | at least 0 ns | 1.06 ns (ff); tt 1.66, ss 3.32, sf 3.14, fs 2.01 | order, all five, extracted | met |
+| Other rows' VVSS above 90% before WLB rises | at least 0 ns | 0.29 ns (ff); tt 0.53, ss 1.29, sf 1.23, fs 0.72 | order, all five, extracted | met |
+| WLB falls before WL | at least 0 ns | 0.71 ns (ff); tt 1.11, ss 2.39, sf 2.28, fs 1.36 | order, all five, extracted | met |
+| SAE closes the latch before WL falls | at least 0 ns | 0.94 ns (ff); tt 1.38, ss 2.72, sf 2.53, fs 1.70 | order, all five, extracted | met |
+| WL of a read falls before its bitlines are pulled low | at least 0 ns | 0.63 ns (ff); tt 1.06, ss 2.71, sf 2.57, fs 1.27 | order, all five, extracted | met |
+| Half-select excursion, ss at 1.65 V 0 C | at most 10% of VDD | 8.84% | half_select, extracted | met |
+| Half-select excursion, fs at 1.65 V 70 C | at most 10% of VDD | 8.14% | half_select, extracted | met |
+| Read of 0: latch node through its highest switching point (0.73 VDD) before the latch's own enable falls through 90%, 30 samples | at least 0 ns | 0.83 ns (ff, sample 3); tt 1.35, ss 3.57, sf 3.48, fs 1.56 | read_window, all five, drawn cells, extracted loads | met |
+| Read of 1: BL above the trip of the sample's own skewed inverter when the latch's own enable has fallen through 10%, 30 samples | at least 0 mV | 387 mV (fs, sample 8); tt 604, ss 550, ff 638, sf 667 | read_window, all five, drawn cells, extracted loads | met |
+| Each read's windows closed before the next edge, 30 samples | at least 0 ns | 6.29 ns (ff, sample 18); tt 8.98, ss 29.6, sf 30.9, fs 38.9 | read_window, all five | met |
+| Both reads captured right, 30 samples | 0 bit errors | 0 in all 150 samples | read_window, all five | met |
+| Write 0: QB at 90% before WLA falls through 50%, 30 samples | at least 0 ns | 0.14 ns (ff, sample 5); tt 0.29, ss 1.47, sf 0.61, fs 0.55 | write_window, all five, drawn cells, extracted loads | met |
+| Write 1: Q at 90% before WLB falls through 50%, 30 samples | at least 0 ns | 0.18 ns (ff, sample 12); tt 0.35, ss 1.49, sf 0.60, fs 0.57 | write_window, all five, drawn cells, extracted loads | met |
+| WL of each write fallen before the held state is watched, 30 samples | at least 0 ns | 3.94 ns (ff, sample 18); tt 6.43, ss 26.8, sf 28.1, fs 36.3 | write_window, all five | met |
+| Written 0 and written 1 held to the next edge, 30 samples | 1 | 1 in all 150 samples, each write | write_window, all five | met |
 
 The read_window bench reads column 0 through the sequencer's own windows
 (its kit cells, rowdec, coldrv, 16 colio, the four sense blocks and the
-capture flops, every device with its mismatch): first a stored 0, whose
-read must pull the skewed inverter's output through 50% before SAE falls
-through 50%, then a stored 1, whose output must stay below the switching
-point of the sense mux and latch (0.35 of VDD, the lowest that the
-latch_switch block bench found) while the 15 other cells of the column
-leak onto BL. The write_window bench writes one cell 0 and then 1 through
-the sequencer's own WENA and WENB windows and holds the margin from the
-rising stored node at 90% of VDD to the 50% fall of its write line. Both
-take the line loads of the extraction (benches/extracted_loads.py). With
-every line load scaled by 1.2 at ff and by 0.8 at ss, outside CI, every
-sample still holds (design notes 7).
+capture flops, every device with its mismatch, the 31 cells on column 0
+and row 5 drawn): first a stored 0, whose latch node must pass the highest
+switching point that the latch_switch block bench found over mismatch
+(0.73 of VDD) before the latch's own enable falls through 90%, then a
+stored 1, whose bitline must stay above the trip of the very inverter that
+reads it, found by a ramp of BL0 in the same transient while the sequencer
+is held in reset, while the 15 other cells of the column leak onto BL. The
+write_window bench writes one drawn cell (the one with the most wiring on
+Q and QB) 0 and then 1 through the sequencer's own WENA and WENB windows,
+holds the margin from the rising stored node at 90% of VDD to the 50% fall
+of its write line, and holds the written state over the last 2 ns of each
+period; it makes no read. Both benches run each access one period apart,
+the period set by the supply (12 ns at 1.65 V, 18 ns at 1.5 V, 50 ns at
+1.35 V), with every window closed before the next edge (the whole rows).
+
+At 1.65 V, the half-select excursion at ss is the thinnest margin of the
+design: 8.84% here, 8.95% on the whole extraction, and about 0.6% of VDD
+more on the worst of 30 cells under mismatch (design notes 12.3).
 
 The supply current fell from 53.9 to 45.1 uA when every bitline was held
 low between accesses and a read precharged only its own word (design notes
 5.2); the split of the earlier scheme is in design notes 5.1 and 5.2.
 
-Each run's time below is from that CI run: ngspice's own elapsed total
-for a deck, the run folder's wall time for a command bench. Six runs share
-the 8 cores at a time, one thread each, so a run's time stands for its CPU
-time. The budget is the CPU time a bench may take in all; the benches with
-`minutes` in signoff/ottram.toml time out a run at that.
+Each run's CPU time below is from the two whole CI runs: ngspice's own
+total for a deck, the CPU time that benches/stepping.py prints for a macro
+run (CI-1225), and the run folder's wall time where neither is printed.
+Six runs share the 8 cores at a time, one thread each; a run's CPU time
+moves by up to a fifth with what runs beside it (the run of 4122825 before
+CI-1225 took 32 minutes for the checkerboard and 134 for the pattern). A bench's
+`minutes` key in signoff/ottram.toml times out each of its runs at that;
+the other budgets are the project's targets.
 
-| Bench | Corners and samples | Time a run | CPU in all | Budget |
+| Bench | Corners and samples | CPU before (CI-1224) | CPU after (CI-1225) | Budget |
 |---|---|---|---|---|
-| checkerboard | tt | 53 min | 53 min | 90 min a run |
-| pattern | five corners, and ss at 1.2 V | 30 to 34 min | 194 min | 75 min a run, 240 in all |
-| half_select | five corners | 3.0 to 5.0 min | 19 min | 30 min a run |
-| read | ss | 2.7 min | 3 min | 20 min |
-| hold | ff | 1.8 min | 2 min | 20 min |
-| power | tt | 8.1 min | 8 min | 30 min |
-| write | ss, 30 samples | 15 to 29 s | 11 min | 20 min |
-| read_window | five corners, 30 samples each | 45 to 80 s | 147 min | 200 min |
-| write_window | five corners, 30 samples each | 41 to 58 s | 121 min | 150 min |
-| model | five corners, one run each | 2.4 to 2.7 min | 13 min | 20 min a run |
-| rsnm, drv | five corners (rsnm 30 samples each) | a few seconds | under 2 min | 5 min |
-| seq_bench, seq_reset | one run each, no corner | 1 s and under 1 s | under 2 s | |
-| flow | one run, no corner | 61 s wall (two cores) | not taken in this run; 77 to 91 s in `signoff sim` runs | |
-| fault coldrv_data_gate | write at ss, 30 samples | 21 s | 11 min; 5.6 min wall, over its budget | 5 min wall |
-| fault sense_pullup_series | read at ss | 2.6 min | 3 min | 20 min |
-| fault seq_wenb_early | seq_bench | 2 s | 2 s | |
-| array.toml | DRC, LVS, extraction, array_hold at three corners | | under 1 min wall | 5 min |
+| checkerboard | tt | 53 min | 27 min | `minutes` = 90 a run |
+| pattern | five corners, and ss at 1.2 V | 194 min, 30 to 34 a run | 117 min, 16 to 25 a run | `minutes` = 75 a run |
+| half_select | five corners (CI-1224); and ss and fs at 1.65 V (CI-1225) | 19 min, 3.0 to 5.0 a run (0.25 ns steps, 20 ns cap) | 41 min, 3.8 to 9.2 a run (0.05 ns steps) | `minutes` = 30 a run |
+| order | five corners (CI-1225 only; the orderings came from the pattern before) | - | 11 min, 1.5 to 2.9 a run | `minutes` = 20 a run |
+| read | ss | 3 min | 4 min (0.05 ns steps) | `minutes` = 20 |
+| hold | ff | 2 min | 2 min | `minutes` = 20 |
+| power | tt | 8 min | 5 min | `minutes` = 30 |
+| model | five corners, one run each | 13 min | 18 min, 3.4 to 3.7 a run | `minutes` = 20 a run |
+| write | ss, 30 samples | 11 min | 12 min, 17 to 29 s a sample (drawn cells) | target: 20 min |
+| read_window | five corners, 30 samples each | 147 min, 45 to 80 s a sample | 141 min, 47 to 67 s a sample (drawn cells) | target: 150 min |
+| write_window | five corners, 30 samples each | 121 min, 41 to 58 s a sample | 119 min, 36 to 62 s a sample (drawn cells) | target: 150 min |
+| rsnm, drv | five corners (rsnm 30 samples each) | under 2 min | under 2 min wall | target: 5 min |
+| seq_bench, seq_reset | one run each, no corner | under 2 s | 1 s and under 1 s | |
+| flow | one run, no corner | 61 s wall (two cores) | 52 s wall (two cores) | |
+| faults | coldrv (write at ss, 30 samples), sense (read at ss), seq_wenb_early (seq_bench) | 14 min | 6 min wall, the three side by side | |
 
-The whole CI run took 102 minutes, the sign-off of the macro 96 of them
-for its rows and 6 for its faults: 585 CPU minutes on six runs at a time.
-That misses both the specification's aim of 30 minutes on 8 cores and this
-project's own target of 75 minutes; it stays under the 120-minute landing
-limit. What holds it is the simulated work, not the scheduling: the
-pattern at six supplies and corners (194 CPU minutes), the two window
-benches over 150 samples each (268), and the checkerboard, whose 53
-minutes on one thread are a floor for the whole run. Each run carries the
-extracted array at 0.25 ns steps, which the latches need (design notes
-4.2); the window benches keep a tight truncation-error tolerance because
-steps of up to 1 ns moved their margins by 50 ps (the benches' comments).
-Six runs at a time is the most that fits: a macro run holds 3.4 GB and a
-window run 2.2 GB (measured as resident size with the extracted array), so
-six macro runs take about 20 GB of the machine's 23.5, and a seventh would
-leave none.
+The whole CI run took 91 minutes and about 515 CPU minutes with six
+runs at a time, against 102 minutes and 585 CPU minutes at CI-1224, with
+more checked than then: the two half-select rows at 1.65 V, every
+half-select run at 0.05 ns steps, the order bench at five corners, and
+drawn cells in the write and window benches. It misses the project's
+target of 60 minutes, which stays open in signoff/pending (ci:minutes),
+and the specification's aim of 30. The two window benches take
+260 CPU minutes over their 300 samples and the pattern 117 over its six
+runs; no single run bounds the whole any more (the checkerboard takes 27
+minutes, the pattern at ss and 1.2 V 25). A macro run holds 3.4 GB,
+since the kit transistor's model card is copied for every instance, so
+six runs at once is the most that fits the machine's 23.5 GB, and two of
+the 8 cores idle. Design notes 12.1 to 12.4 and 10.3 give what each change
+saved, what was tried and left, and what is not tried yet.
 
 ## 4. Using it
 
