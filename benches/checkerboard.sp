@@ -6,8 +6,8 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/stim/checkerboard.spice
 * Device bypass, off in the fixture, is on here: this bench is judged on
-* its bits alone, and at ss and sf the pattern read every bit right with
-* it (design notes 12.4), in a fifth less CPU time on the read bench.
+* its bits alone; with it the pattern read every bit right at ss and sf
+* (design notes 12.4), and this bench all 256 at tt (CI-1225).
 .option bypass=1
 
 .tran 1n {t_end} 0 2n uic

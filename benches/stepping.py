@@ -41,6 +41,8 @@ FAILED = (
 )
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!:?\s*measure)|simulation\(s\) aborted|timestep too small",
                    re.IGNORECASE)
+
+
 def process_time():
     """CPU seconds of this process, ngspice's library included."""
     return time.process_time()

@@ -193,7 +193,7 @@ def deck():
 * longer.
 * noopiter sends the operating point straight to gmin stepping: the direct
 * attempt never converged here (the kit flops and the cells' .ic nodes), and
-* its 100 iterations cost about 10 s a sample; the figures of a sample at
+* its 100 iterations cost about 9 s of CPU a sample; the figures of a sample at
 * ss came out the same to six digits.
 .option klu bypass=0 trtol=1 noopiter
 

@@ -130,11 +130,11 @@ The table gives every row of the specification.
 | Hold leakage, array at VDDA and VVSS / 256 | at most 3 nA/bit | 0.034 nA/bit; out of VSSA alone 0.030; a lone cell 0.028 / 0.039 nA; whole macro at VDD and VDDA 0.45 nA/bit | hold, ff, extracted | met |
 | Supply current, writes and reads at 20 MHz | at most 50 uA | 45.2 uA | power, tt, extracted | met |
 | Model read access against transistors | within 15% | 4.64% worst (sf); tt 4.48, ss 4.35, ff 4.12, fs 4.18 | model, all five, model against extracted | met |
-| Sequencer bench (cocotb, RTL) | 0 failures | 0 in 11,435 checks of 210 accesses, 1,630 window edges | seq_bench, one run, RTL | met |
-| Reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 of 50 output bits read | seq_reset, one run, gate netlist | met |
-| Flow: route violations | 0 | 0 | flow, one routed layout | met |
-| Flow: setup and hold slack, slow corner (5% derate) | at least 0 ns | setup 1.37 ns, hold 2.68 ns (ss_n40C_1v35) | flow, routed | met |
-| Flow: setup and hold slack, fast corner (5% derate) | at least 0 ns | setup 3.84 ns, hold 0.56 ns (ff_n40C_1v65) | flow, routed | met |
+| Sequencer bench (cocotb, RTL) | 0 failures | 0 in 11,435 checks of 210 accesses, 1,630 window edges | seq_bench, one run, schematic (RTL) | met |
+| Reset test (Icarus, synthesised netlist) | 0 unknown outputs | 0 of 50 output bits read | seq_reset, one run, schematic (gate netlist) | met |
+| Flow: route violations | 0 | 0 | flow, one routed layout, extracted (flow) | met |
+| Flow: setup and hold slack, slow corner (5% derate) | at least 0 ns | setup 1.37 ns, hold 2.68 ns (ss_n40C_1v35) | flow, routed, extracted (flow) | met |
+| Flow: setup and hold slack, fast corner (5% derate) | at least 0 ns | setup 3.84 ns, hold 0.56 ns (ff_n40C_1v65) | flow, routed, extracted (flow) | met |
 | Retention voltage (stretch) | at most 0.55 V | 0.35 V worst (sf); tt 0.15, ss 0.30, ff 0.125, fs 0.25 | drv, all five, schematic cell with drawn junctions | met |
 | Pattern at 1.2 V (stretch) | 0 bit errors | 23 of 152 bits wrong | pattern, ss at 1.2 V, extracted | missed, gates nothing |
 
@@ -163,12 +163,12 @@ excursion at the top of the supply range, and the read and write windows.
 | Half-select excursion, fs at 1.65 V 70 C | at most 10% of VDD | 8.14% | half_select, extracted | met |
 | Read of 0: latch node through its highest switching point (0.73 VDD) before the latch's own enable falls through 90%, 30 samples | at least 0 ns | 0.83 ns (ff, sample 3); tt 1.35, ss 3.57, sf 3.48, fs 1.56 | read_window, all five, drawn cells, extracted loads | met |
 | Read of 1: BL above the trip of the sample's own skewed inverter when the latch's own enable has fallen through 10%, 30 samples | at least 0 mV | 387 mV (fs, sample 8); tt 604, ss 550, ff 638, sf 667 | read_window, all five, drawn cells, extracted loads | met |
-| Each read's windows closed before the next edge, 30 samples | at least 0 ns | 6.29 ns (ff, sample 18); tt 8.98, ss 29.6, sf 30.9, fs 38.9 | read_window, all five | met |
-| Both reads captured right, 30 samples | 0 bit errors | 0 in all 150 samples | read_window, all five | met |
+| Each read's windows closed before the next edge, 30 samples | at least 0 ns | 6.29 ns (ff, sample 18); tt 8.98, ss 29.6, sf 30.9, fs 38.9 | read_window, all five, drawn cells, extracted loads | met |
+| Both reads captured right, 30 samples | 0 bit errors | 0 in all 150 samples | read_window, all five, drawn cells, extracted loads | met |
 | Write 0: QB at 90% before WLA falls through 50%, 30 samples | at least 0 ns | 0.14 ns (ff, sample 5); tt 0.29, ss 1.47, sf 0.61, fs 0.55 | write_window, all five, drawn cells, extracted loads | met |
 | Write 1: Q at 90% before WLB falls through 50%, 30 samples | at least 0 ns | 0.18 ns (ff, sample 12); tt 0.35, ss 1.49, sf 0.60, fs 0.57 | write_window, all five, drawn cells, extracted loads | met |
-| WL of each write fallen before the held state is watched, 30 samples | at least 0 ns | 3.94 ns (ff, sample 18); tt 6.43, ss 26.8, sf 28.1, fs 36.3 | write_window, all five | met |
-| Written 0 and written 1 held to the next edge, 30 samples | 1 | 1 in all 150 samples, each write | write_window, all five | met |
+| WL of each write fallen before the held state is watched, 30 samples | at least 0 ns | 3.94 ns (ff, sample 18); tt 6.43, ss 26.8, sf 28.1, fs 36.3 | write_window, all five, drawn cells, extracted loads | met |
+| Written 0 and written 1 held to the next edge, 30 samples | 1 | 1 in all 150 samples, each write | write_window, all five, drawn cells, extracted loads | met |
 
 The read_window bench reads column 0 through the sequencer's own windows
 (its kit cells, rowdec, coldrv, 16 colio, the four sense blocks and the
