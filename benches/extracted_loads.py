@@ -28,7 +28,8 @@ transistors.
 
 The deck runs in $SIGNOFF_DIR after $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 with the start-up file that signoff names in $SPICE_USERINIT_DIR (one
-thread), and every measure it prints is printed again as "name = number".
+thread), and every measure it prints is printed again as "name = number",
+with ngspice's CPU seconds and peak memory.
 The script exits non-zero when ngspice fails, a measure fails, or a load
 or a drawn cell is missing or unreadable.
 """
@@ -36,6 +37,7 @@ or a drawn cell is missing or unreadable.
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -353,6 +355,9 @@ def run(deck_path, environment):
     values = figures(log)
     if not any(value is not None for value in values.values()):
         raise LoadError(f"ngspice printed no measure; see {folder / 'run.log'}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["cpu_s"] = used.ru_utime + used.ru_stime
+    values["peak_mb"] = used.ru_maxrss / 1024
     wiring = cells[worst].wiring
     loads["drawn_row"], loads["drawn_column"] = worst
     for node in ("q", "qb", "x"):

@@ -18,8 +18,10 @@ control.
 As a command bench it runs in $SIGNOFF_DIR after $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, reads the start-up lines of $SPICE_USERINIT_DIR/.spiceinit
 (one thread), takes the supply from $SIGNOFF_VDD, sets $ROOT to the
-project's root for the files that the deck includes, and prints every measure as "name = number", with
-fine_steps and steps beside them. It exits non-zero when ngspice reports an
+project's root for the files that the deck includes, and prints every
+measure as "name = number", with fine_steps, steps, the CPU seconds to the
+first point and in all, and the peak memory beside them. run.log gains a
+progress line every 100 ns of simulated time. It exits non-zero when ngspice reports an
 error, a measure fails, a watched net is not among the saved vectors, or no
 measure is printed."""
 
@@ -28,6 +30,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -46,6 +49,15 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!:?\s*measure)|simulation\(s\) aborted
 def process_time():
     """CPU seconds of this process, ngspice's library included."""
     return time.process_time()
+
+
+def peak_megabytes():
+    """Largest resident size of this process so far, ngspice's library
+    included, in MB."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+
+
+PROGRESS_NS = 100.0
 
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -171,6 +183,7 @@ def simulate(text, folder, window, clock, watched, init_lines):
     stream = open(folder / "run.log", "w", buffering=1)
     index = {}
     exits = []
+    progress = {"next": PROGRESS_NS}
 
     def send_char(line, ident, user):
         message = line.decode(errors="replace")
@@ -199,9 +212,15 @@ def simulate(text, folder, window, clock, watched, init_lines):
                 index["missing"] = True
         if "missing" in index:
             return 0
-        window.accepted(vectors[index["time"]].contents.creal,
-                        vectors[index[clock]].contents.creal,
+        now = vectors[index["time"]].contents.creal
+        window.accepted(now, vectors[index[clock]].contents.creal,
                         [vectors[index[name]].contents.creal for name in watched])
+        # a line every PROGRESS_NS of simulated time, for a reader of run.log;
+        # it goes to the file alone, never among the measures
+        if now * 1e9 >= progress["next"]:
+            stream.write(f"* progress: {now * 1e9:.0f} of {final * 1e9:.0f} ns, {window.steps} steps, "
+                         f"{process_time():.0f} s CPU\n")
+            progress["next"] = (now * 1e9 // PROGRESS_NS + 1) * PROGRESS_NS
         return 0
 
     def get_sync(time, delta, old_delta, redo, ident, location, user):
@@ -294,6 +313,7 @@ def run(args, environment):
     # set-up and the initial solution) and in all
     values["setup_cpu_s"] = window.setup_cpu
     values["cpu_s"] = process_time()
+    values["peak_mb"] = peak_megabytes()
     return values
 
 
