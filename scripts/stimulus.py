@@ -11,9 +11,12 @@ every bit read, taken from the capture flops' outputs cap_q0..3 a quarter
 period after the rising edge that follows the read; and the figures
 bits_checked, bits_right and bit_errors (bits checked less bits right, so a
 measure that fails counts as an error). With --disturb it adds the largest
-excursion of any cell that no write touches, as disturb_pct of VDD. Each
-measured node gets a .save line, so the bench saves no other nodes unless
-it asks for them.
+excursion of any cell that no write touches, as disturb_pct of VDD, and
+holds every cell's Q and QB with a switch in place of the .ic lines
+(scripts/cell_hold.py), since the half-select bench starts from a DC
+operating point. Each measured
+node gets a .save line, so the bench saves no other nodes unless it asks
+for them.
 
 Timing: the clock rises at the start of each cycle and stays high for half a
 period unless the vector file says otherwise. Inputs change half a period
@@ -23,6 +26,8 @@ same word so that its data is captured.
 
 import argparse
 import sys
+
+import cell_hold
 
 ROWS = 16
 COLUMNS = 16
@@ -157,6 +162,18 @@ def initial_conditions(init, prefix, view):
     return lines
 
 
+def hold_switches(init, prefix, view):
+    """A switch from every cell's Q and QB to its stored level, with their
+    sources and model, for a bench that starts from a DC operating point."""
+    levels = []
+    for row, value in enumerate(init):
+        for col in range(COLUMNS):
+            bit = (value >> col) & 1
+            for node, high in (("q", bit), ("qb", 1 - bit)):
+                levels.append((cell_node(prefix, row, col, node, view)[2:-1], high))
+    return [cell_hold.HEADER] + cell_hold.hold_lines(levels)
+
+
 def summed(name, terms):
     """A sum of many measures in chunks, so no line grows too long."""
     lines, partial = [], []
@@ -233,7 +250,7 @@ def generate(text, name, period_ns=50.0, prefix="xmacro.xarray", disturb=False, 
     ]
     lines += [f".param tc{index}={edge:.4f}n" for index, edge in enumerate(edges)]
     lines += sources(cycles, edges, highs, period_ns)
-    lines += initial_conditions(init, prefix, view)
+    lines += hold_switches(init, prefix, view) if disturb else initial_conditions(init, prefix, view)
     checks, count = read_checks(cycles, edges, period_ns)
     if count:
         lines += checks

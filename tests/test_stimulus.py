@@ -73,6 +73,16 @@ def test_initial_state_sets_both_nodes():
     assert "v(xmacro.xarray.xrow2.xcol1.q)=0" in deck
 
 
+def test_disturb_holds_cells_by_switches():
+    deck = stimulus.generate(INIT.replace("init 2 0000", "init 2 8001") + "W 0 0 0\n", "case", disturb=True)
+    assert ".ic " not in deck
+    assert "xmacro.xarray.xrow2_xcol0_q hold_high hold_on 0 hold_sw on" in deck
+    assert "xmacro.xarray.xrow2_xcol0_qb 0 hold_on 0 hold_sw on" in deck
+    assert "xmacro.xarray.xrow2_xcol1_q 0 hold_on 0 hold_sw on" in deck
+    assert ".model hold_sw sw" in deck
+    assert len(re.findall(r"^shold_", deck, re.MULTILINE)) == 512
+
+
 def test_disturb_watches_only_unwritten_cells():
     deck = stimulus.generate(INIT + "W 0 1 f\n", "case", disturb=True)
     assert "hs0c1q" not in deck and "hs0c5q" not in deck
