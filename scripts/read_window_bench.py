@@ -8,6 +8,8 @@ allow."""
 
 import sys
 
+import cell_hold
+
 ROWS = 16
 COLUMNS = 16
 READ_ZERO_ROW = 5
@@ -192,9 +194,9 @@ def deck():
 * 20 ps print step gave the same figures in a sample at tt and took 12%
 * longer.
 * noopiter sends the operating point straight to gmin stepping: the direct
-* attempt never converged here (the kit flops and the cells' .ic nodes), and
-* its 100 iterations cost about 9 s of CPU a sample; the figures of a sample at
-* ss came out the same to six digits.
+* attempt never converged here (the kit flops and the cells' held nodes),
+* and its 100 iterations cost about 9 s of CPU a sample; the figures of a
+* sample at ss came out the same to six digits.
 .option klu bypass=0 trtol=1 noopiter
 
 * supplies
@@ -289,17 +291,17 @@ xseq in_clk in_rst_n in_addr0 in_addr1 in_addr2 in_addr3 in_wsel0 in_wsel1 in_we
         add(f"cwlb{c} wlb{c} 0 {line_load('wlb', drawn)}")
 
     add("\n* stored data and the output latches")
-    add("* Every latch starts opposite to the first read, so both reads flip it.")
-    for row in range(ROWS):
-        parts = []
-        for r, c in cells():
-            if r == row:
-                q = stored(r, c)
-                parts.append(f"v(xr{r}c{c}.q)={level(q)} v(xr{r}c{c}.qb)={level(1 - q)}")
-        for index in range(0, len(parts), 4):
-            add(".ic " + " ".join(parts[index:index + 4]))
-    add(".ic " + " ".join(f"v(xsense{b}.latch)=0 v(xsense{b}.latch_bar)={{vdd}}" for b in range(4)))
-
+    add("* Every latch starts opposite to the first read, so both reads flip it. A")
+    add("* switch holds each node for the operating point (scripts/cell_hold.py).")
+    add(cell_hold.HEADER)
+    levels = []
+    for r, c in cells():
+        q = stored(r, c)
+        levels += [(f"xr{r}c{c}.q", q), (f"xr{r}c{c}.qb", 1 - q)]
+    for b in range(4):
+        levels += [(f"xsense{b}.latch", 0), (f"xsense{b}.latch_bar", 1)]
+    for line in cell_hold.hold_lines(levels):
+        add(line)
     add(f"""
 .tran 0.25n {at(ACCESSES - 1, CAPTURE_NS + 0.5)} 0 0.25n
 .save v(sae) v(bl0) v(wpd0) v(xsense0.sense0) v(xsense0.latch) v(xsense0.sae_local) v(cap_q0)

@@ -10,6 +10,8 @@ benches/extracted_loads.py from the extracted array, which runs them."""
 
 import argparse
 
+import cell_hold
+
 SIZE = 16
 
 # write_window.sp timing
@@ -178,13 +180,15 @@ cwlb0  wlb0  0 {load('wlb', SIZE)}""")
 def states(lines):
     lines.append("""
 * initial states, alternating along the column and the row
-.ic v(xcell.q)={vdd} v(xcell.qb)=0""")
-    lines.append(".ic " + " ".join(f"v(xcolumn{r}.q)={'{vdd}' if r % 2 else 0} "
-                                   f"v(xcolumn{r}.qb)={0 if r % 2 else '{vdd}'}"
-                                   for r in range(1, SIZE)))
-    lines.append(".ic " + " ".join(f"v(xrow{c}.q)={'{vdd}' if c % 2 else 0} "
-                                   f"v(xrow{c}.qb)={0 if c % 2 else '{vdd}'}"
-                                   for c in range(1, SIZE)))
+* A switch holds each stored node for the operating point
+* (scripts/cell_hold.py).""")
+    lines.append(cell_hold.HEADER)
+    levels = [("xcell.q", 1), ("xcell.qb", 0)]
+    for r in range(1, SIZE):
+        levels += [(f"xcolumn{r}.q", r % 2), (f"xcolumn{r}.qb", 1 - r % 2)]
+    for c in range(1, SIZE):
+        levels += [(f"xrow{c}.q", c % 2), (f"xrow{c}.qb", 1 - c % 2)]
+    lines += cell_hold.hold_lines(levels)
 
 
 def names(first, prefix):

@@ -14,10 +14,16 @@ def cell_lines(deck):
 
 
 def stored_q(deck):
+    """Q of every cell, from the switch that holds it for the operating point."""
     values = {}
-    for name, level in re.findall(r"v\((xr\d+c\d+)\.q\)=(\{vdd\}|0)", deck):
-        values[name] = 1 if level == "{vdd}" else 0
+    for name, level in re.findall(r"^shold_\w+ (xr\d+c\d+)\.q (hold_high|0) hold_on 0 hold_sw on$", deck, re.M):
+        values[name] = 1 if level == "hold_high" else 0
     return values
+
+
+def stored_qb(deck):
+    return {name: 1 if level == "hold_high" else 0
+            for name, level in re.findall(r"^shold_\w+ (xr\d+c\d+)\.qb (hold_high|0) hold_on", deck, re.M)}
 
 
 def test_committed_deck_is_generated():
@@ -46,8 +52,9 @@ def test_stored_data_and_complements():
     deck = read_window_bench.deck()
     q = stored_q(deck)
     assert len(q) == len(cell_lines(deck))
+    qb = stored_qb(deck)
     for name, bit in q.items():
-        assert f"v({name}.qb)={'0' if bit else '{vdd}'}" in deck
+        assert qb[name] == 1 - bit
     zero, one = read_window_bench.READ_ZERO_ROW, read_window_bench.READ_ONE_ROW
     assert q[f"xr{zero}c0"] == 0 and q[f"xr{one}c0"] == 1
     # every other cell of column 0 stores 1, the value that leaks onto BL
