@@ -31,7 +31,7 @@ def evaluate(deck, averages, vdd=1.65):
 
 
 def end_states(flipped=()):
-    """Stored nodes at the end as the .ic set them, with the cells in
+    """Stored nodes at the end as the start set them, with the cells in
     flipped, given as (row, column), the other way round."""
     values = {}
     for r in range(16):
@@ -46,12 +46,11 @@ def supplies(**currents):
 
 
 def initial_states():
-    """Node voltage set by .ic, as 'vdd' or '0', for every named node."""
+    """Node voltage that a hold switch sets for the operating point, as
+    'vdd' or '0', for every array node."""
     states = {}
-    for line in DECK.splitlines():
-        if line.startswith(".ic "):
-            for node, value in re.findall(r"v\((\S+?)\)=(\S+)", line):
-                states[node] = "vdd" if value == "{vdd}" else value
+    for node, level in re.findall(r"^shold_\w+ (xarray\.\S+) (hold_high|0) hold_on 0 hold_sw on$", DECK, re.M):
+        states[node] = "vdd" if level == "hold_high" else "0"
     return states
 
 
