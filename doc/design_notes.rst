@@ -314,14 +314,15 @@ the 1.2 V pattern has not been run with them.
 *Failed.* With an .ic on both stored nodes of all 256 cells, the macro's
 operating point took about three minutes at tt before the transient began.
 
-*Cause.* The .ic is held by a conductance while the operating point is
-solved, and the 512 held nodes slow every Newton step of the 4,000-device
-circuit.
+*Cause.* While the operating point is solved, ngspice holds each .ic node
+by clearing that node's row of the matrix at every Newton iteration, which
+looks up every one of the circuit's 24,000 equations in the row, so the 512
+held nodes made each iteration about 30 times dearer (12.5).
 
 *Fix.* The macro benches start with ``uic``, after a first cycle in which
 the sequencer is reset and every node settles. The half-select bench alone
 solves the operating point, because it must start from a DC hold state (X at
-its leakage level).
+its leakage level), and it holds the cells by switches (12.5).
 
 4.2 Read zeros lost in long time steps
 --------------------------------------
@@ -1141,3 +1142,122 @@ for the read and the write window, which would read the deck and solve
 the operating point once instead of twice (about 20 s a sample); and more
 runs at once, which the 3.4 GB of a macro run rules out on this machine
 while six macro runs can meet.
+
+12.5 Operating points held by switches
+--------------------------------------
+*Cost.* The half_select bench starts from a DC operating point, so that
+every X node sits at its leakage level, with every cell's Q and QB held by
+.ic. In CI-1225 each run spent 136 to 535 s of CPU before its first step,
+42% of the bench's CPU time. Runs of the operating point alone with
+``.option acct`` showed that the price of each iteration was the problem,
+not their number: at fs the direct attempt converged in 52 iterations, at
+ss it ran its 100 and dynamic gmin stepping 101 more, but each iteration
+cost 0.44 to 0.54 s against 13 ms for a transient one. At every iteration
+of the operating point ngspice holds each .ic node by clearing that node's
+row, looking up each of the deck's 24,145 equations in it (ZeroNoncurRow in
+ngspice's cktload.c), 12 million look-ups an iteration for 512 .ic nodes.
+This is the slowness of 4.1.
+
+*Attempts.* Each was a run of the operating point alone at ss and fs,
+1.35 V, which took 96 s at ss and 23 to 28 s at fs with .ic.
+``.option noopiter`` with .ic: 55 s at ss, 43 s at fs. .ic on Q alone: 52
+and 15 s. .nodeset in place of .ic on Q and QB: 26 and 24 s. A .nodeset of
+every cell node at the operating point's own values, the best that a hold
+solution of one cell could give: 55 s at fs, and at ss gmin stepping drew
+the released cells off their data (Q off by 1.35 V, X by 0.89 V) in 129 s,
+so that start was not built. With .ic and uic the first point has every X
+node and both nodes of every sense latch at 0 V, and with the sequencer in
+reset and the supplies ramped over 5 ns, X still lay up to 181 mV below its
+leakage level at 24 ns, just before the first input changes. The same was
+seen on the window bench (a uic start left X of the cells storing 0 at
+0.68 V at 16.5 ns, against 0.88 V from the operating point, at ss). A
+behavioural source holding Q and QB gave the same operating point in 1.3 s
+at fs but made every transient iteration about a tenth dearer. Switches
+without ``on`` are left open by ngspice until its last iterations, and at
+fs the sense latches then landed on their other state.
+
+*Fix.* A switch from each held node to its level, given ``on`` so that it
+holds from the first iteration, opened by a source within the first
+picosecond, with roff = 1e15 ohm, under 2 fA on a node once open
+(scripts/cell_hold.py). The half_select stimulus holds every Q and QB so,
+and the bench holds the four sense latches low, where every .ic start had
+left them; on the first switched run at 1.65 V some came up high. The
+operating point takes 53 iterations at fs and 201 at ss, in 1 to 3 s. Sim
+runs of the old and new decks side by side: setup_cpu_s fell from 141.1
+to 17.9 s (ss), 37.0 to 13.4 (fs), 133.0 to 16.1 (ss, 1.65 V) and 52.0 to
+13.8 (fs, 1.65 V), cpu_s from 1,190 to 917 s over the four. Against the
+.ic operating point, the first accepted point differs by under 0.0001 mV
+on Q and QB, at most 0.014 mV on X and 0.028 mV on the sense latches.
+disturb_pct is unchanged at 8.57102 (ss), 8.83953 (ss, 1.65 V) and 8.13914
+(fs, 1.65 V), and reads 8.28507 against 8.28524 at fs. The bench's own
+capture flops are not held: the .ic start left them low at ss and high at
+fs, the new start leaves them low at fs and 1.35 V, and no figure reads
+them before the first rising edge sets them.
+
+The window benches (about 100 held nodes a deck), the write bench (62)
+and the array-hold bench (512) hold their cells the same way. In pairs of
+runs of the same sample, the operating point and deck reading fell from
+10.7 to 6.2 s (read_window, ff), 8.3 to 5.7 s (write_window, ff), 10.5 to
+6.3 s (read_window, ss) and 9.0 to 6.2 s (write_window, ss); the array-hold
+run at ff from 28.0 to 22.0 s of ngspice's elapsed time. Against the .ic
+decks on all 30 samples (sim runs at ff and ss of both, against the same
+runs of revision 9d6cb15): at ff every margin within 5 ps and 0.1 mV and
+each whole-access figure within 11 ps; at ss the read's setup and read-of-1
+margins within 0.1 ps and 0.1 mV, and the write times of the write bench
+the same to the printed digit. At ss the write_window margins moved by
+more than 10 ps in 5 samples (write 0) and 21 (write 1), by up to 100 ps,
+and the end of the second read by up to 190 ps in 7: once the switches
+open, the steps fall elsewhere, and at ss a late tap of the kit chain is
+timed only to about 0.1 ns by a 0.25 ns cap (12.7, and 10.3 for the same
+spread from moving the reset). The hold figure at ff moved from 0.029058 to 0.02906 nA/bit.
+
+12.6 One deck for both window benches
+-------------------------------------
+*Failed.* read_window and write_window simulate the same sequencer and
+periphery, and each sample read its deck and solved its operating point
+twice, so one deck a sample was built that reads two words and then
+writes one (scripts/window_bench.py, not kept). It cost more than the two
+decks: 93.6 s of CPU at ff, sample 5, against 48.2 and 38.5 s for
+read_window and write_window run beside it.
+
+*Cause.* The transient, not the start, is most of a sample, and its cost
+is the number of steps times the devices at each. The merged deck must
+hold the drawn cells of both benches (74, against 46 and 31) through all
+four accesses, so each of its 1,238 steps cost 62 ms against 52 and 47 ms,
+and the reading and the operating point it saves (about 8 s) were less than
+that. Writing on the read column instead (61 cells) would break even at
+best. Its figures also moved: reads placed after the writes saw twice the
+droop on BL0 in the read of 1 (35 against 17 mV at ff, sample 3), because
+the write of 1 on the same column leaves the X node of every cell storing
+1 at ground rather than at its leakage level; with the reads first and the
+write on column 1, the read-of-1 margins stayed within 0.5 mV, the write
+margins at ff within 25 ps, and the margins at ss moved by up to 80 ps.
+The two benches stay as they were, and the one-deck start is left.
+
+12.7 Step rules of the window and write benches
+-----------------------------------------------
+*Result.* Four rules were run on the same samples of the window benches
+(first on the one-deck bench of 12.6, then on the kept decks), with a
+reference holding the step to 0.01 ns while the sequencer works:
+
+* ``.tran`` cap 0.25 ns with trtol = 1 (the benches' rule): at ff,
+  sample 5, setup 20 ps, write 0 19 ps and write 1 7 ps above the
+  reference;
+* the stepping runner, 0.05 ns while the sequencer works and 2 ns
+  between accesses, trtol = 1: 32, 18 and 23 ps above the reference, for
+  1.2 to 1.3 times the CPU time at ss;
+* the stepping runner at 0.25 ns and 2 ns, trtol = 1: 5% less CPU than
+  the cap, but at ss the setup margin moved by 85 ps and the write-1
+  margin by 40 ps, and the trip of the read bench's inverter, taken on a
+  slow ramp between accesses, moved by up to 20 mV unless the ramp was
+  held fine too;
+* chgtol = 1e-17 C with a 2 ns cap: 3,800 steps by 33 ns of the 65 ns run,
+  stopped there, three times the capped rule's steps.
+
+Between accesses at ss the delay chain is still recovering, so long steps
+there move the next access: that, not the step inside an access, is what
+the idle steps cost. The window benches keep the 0.25 ns cap with
+trtol = 1: no other rule came nearer the reference for less CPU. The write
+bench keeps its fixed 0.05 ns step: chgtol = 1e-17 C with a 2 ns cap read
+its write times within 4 ps at ss (samples 24 and 27) but took 22.9 and
+17.7 s of analysis against 15.0 and 17.5 s.
