@@ -250,6 +250,15 @@ signoff/pending, which CI prints.
     make sim          # the checkerboard at typical, the macro's main job
     bash .ci/run      # builds from source, runs the tests and the whole sign-off
 
+`make sim` builds in a few seconds and then runs the checkerboard, about
+half an hour of CPU on one core, printing nothing until it ends. Its
+progress can be watched in
+build/signoff/ottram/spec/checkerboard/tt/run.log, which gains a line
+every 100 ns of simulated time (6,500 ns in all), with the steps and CPU
+seconds so far. `python3 scripts/run_times.py build/signoff/ottram`
+prints each bench's CPU time, steps, start-up and peak memory from a run
+folder, as CI does at its end.
+
 `make test` runs the project's own tests (pytest; numpy, scipy, pytest,
 cocotb and matplotlib are in requirements.txt). `make all` synthesises the sequencer, writes the
 bench stimuli, draws the array into build/gds/ and extracts it into
