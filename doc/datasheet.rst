@@ -240,7 +240,11 @@ specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
   column driver fault open in signoff/pending), which ran ``signoff run
   -j 6 signoff/array.toml`` and ``signoff run -j 6 signoff/ottram.toml``;
   README section 3 gives its times. The run before it, of revision
-  4122825, gave the same figures wherever both printed one.
+  4122825, gave the same figures wherever both printed one. The run after
+  it, CI-1226 of revision aee8c62 on 26 December 2026 (81 minutes), with
+  the bench starts held by switches, gave the same worst figure for every
+  row; README section 3 marks the few figures at single corners that
+  moved.
 * sim: ``signoff sim signoff/ottram.toml BENCH --corner C`` of the bench
   named, for what the sign-off does not run; signoff prints such a run as
   "not a sign-off". The design notes name each one's revision.

@@ -1141,7 +1141,7 @@ trtol = 1 (about a fifth of their time points at ss); one deck a sample
 for the read and the write window, which would read the deck and solve
 the operating point once instead of twice (about 20 s a sample); and more
 runs at once, which the 3.4 GB of a macro run rules out on this machine
-while six macro runs can meet.
+while six macro runs can meet. Sections 12.5 to 12.8 take these up.
 
 12.5 Operating points held by switches
 --------------------------------------
@@ -1209,7 +1209,23 @@ more than 10 ps in 5 samples (write 0) and 21 (write 1), by up to 100 ps,
 and the end of the second read by up to 190 ps in 7: once the switches
 open, the steps fall elsewhere, and at ss a late tap of the kit chain is
 timed only to about 0.1 ns by a 0.25 ns cap (12.7, and 10.3 for the same
-spread from moving the reset). The hold figure at ff moved from 0.029058 to 0.02906 nA/bit.
+spread from moving the reset). The hold figure at ff moved from 0.029058
+to 0.02906 nA/bit.
+
+In the whole run CI-1226 the half-select excursion at ff read 7.912% of
+VDD against 7.775% in CI-1225. Sim runs at ff of the .ic deck (revision
+9d6cb15) and of the switched one, each saving 1,625 nodes at the first
+point, reproduced both figures and found every cell node, every sense
+latch and every sequencer flop within 0.01 mV; only the bench's capture
+flops started the other way (low before, high now). They drive no node
+of the macro, so the 0.14% of VDD is taken to come from where the steps
+fall around their first clock edge: the excursion is a peak taken at
+0.05 ns steps, of the order of the spread between step rules in 12.3, and
+2.1% of VDD under the limit either way. The flops are not held yet. In
+the same run the worst write-1 margin of the write_window bench read
+0.76 ns at sf against 0.60 ns, and 1.45 at ss against 1.49, while the
+row's worst, at ff, was unchanged; 12.7 gives why the window margins at
+the slow corners are timed only to about 0.1 ns.
 
 12.6 One deck for both window benches
 -------------------------------------
@@ -1261,3 +1277,48 @@ trtol = 1: no other rule came nearer the reference for less CPU. The write
 bench keeps its fixed 0.05 ns step: chgtol = 1e-17 C with a 2 ns cap read
 its write times within 4 ps at ss (samples 24 and 27) but took 22.9 and
 17.7 s of analysis against 15.0 and 17.5 s.
+
+12.8 The run under an hour
+--------------------------
+*Failed.* The target of 60 minutes for the whole CI run on 8 cores is
+missed after three recorded attempts: the stepping runner, the shortened
+window benches, noopiter and bypass of 12.1 to 12.4 (91 minutes in
+CI-1225); the switch-held operating points of 12.5 (81 minutes and 453
+CPU minutes in CI-1226, every row's worst figure as in CI-1225); and the
+one-deck window bench and the other step rules of 12.6 and 12.7, which
+saved nothing. README section 3 gives each bench's time before and after.
+
+*Cause.* What is left is transient work that the step rules need. The 300
+window samples take 225 CPU minutes and the six pattern runs 115. A
+pattern run was traced step by step (sim runs at tt and ss, revision
+aee8c62, with a logging copy of the runner): 57% of its CPU at tt and 70%
+at ss goes to Newton iterations in the 0.25 ns window while the sequencer
+works, at 6.1 to 6.6 iterations a point and about 14.5 ms an iteration
+(68% of it device evaluation, 19% refactoring the matrix). At tt, 3,458
+of the 5,124 fine steps were already shorter than the cap by ngspice's own
+truncation test, and 1,282 steps were rejected by it. Each input edge
+costs about 9 steps of ngspice's breakpoint handling; the inputs already
+change together, twice an access. Holding DIN through the reads and
+ending the run 1 ns after the last capture removed 0.5% of the
+iterations; taking 0.9 of ngspice's proposed step inside the window cut
+the rejections but added as many accepted steps; bypass off cost 33% more
+and ngspice's sparse solver three times as much. None was kept. Memory
+caps the parallel runs: a macro run holds 3.3 GB, so six run at once, and
+two of the 8 cores idle through the whole run, the 300 window samples
+(1.6 to 1.7 GB each) included.
+
+*State.* Not tried, with what each would give:
+
+* the window rows, which are the project's own, in a configuration of
+  their own run beside the macro's (four runs each, 20 GB in all), so that
+  all 8 cores work: about 60 to 65 minutes by the CPU times above. Every
+  configuration must include locked limits of its own name, which only
+  the specification's owner can add;
+* a memory reservation in the runners, so that signoff could run eight
+  jobs and hold back a macro run while six hold memory: the window
+  samples would then run eight at once, about 9 minutes less, but the
+  hold bench, a plain deck of the whole macro, would run unreserved;
+* cheaper iterations or less memory a run: device evaluation is two
+  thirds of each iteration, and the kit's transistor carries every bin of
+  its model for every instance, which sets the 3.3 GB; no deck of the
+  project's changes either.

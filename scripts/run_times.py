@@ -6,7 +6,9 @@ a `signoff sim` folder), its runs, CPU minutes in all and per run, steps,
 CPU seconds to the first time point and peak memory, as the runners print
 them: cpu_s, setup_cpu_s, steps and peak_mb in command.log. A plain deck
 gives only ngspice's own elapsed time from run.log, which is marked so. A
-run folder with neither is listed with no time, never a zero."""
+run folder with neither is listed with no CPU time, never a zero. Every
+run also gets its wall time, from its command line being written to its
+last file, which includes what ran beside it."""
 
 import argparse
 import re
@@ -40,6 +42,9 @@ def run_figures(folder):
             if match:
                 figures["cpu_s"] = float(match.group(1))
                 elapsed = True
+    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    if stamps:
+        figures["wall_s"] = max(stamps) - min(stamps)
     return figures, elapsed
 
 
@@ -79,12 +84,13 @@ def summary(entries):
         "steps": statistics.fmean(values("steps")) if values("steps") else None,
         "setup_s": statistics.fmean(values("setup_cpu_s")) if values("setup_cpu_s") else None,
         "peak_mb": max(values("peak_mb")) if values("peak_mb") else None,
+        "wall_min": sum(values("wall_s")) / 60 if values("wall_s") else None,
         "elapsed": any(elapsed for _, _, elapsed in entries),
     }
 
 
 def table(found):
-    lines = ["bench                          runs  timed  CPU min   per run, s      steps  start, s  peak MB"]
+    lines = ["bench                          runs  timed  CPU min   per run, s      steps  start, s  peak MB  wall min"]
     total = 0.0
     for bench, entries in sorted(found.items()):
         row = summary(entries)
@@ -97,7 +103,7 @@ def table(found):
         mark = " (ngspice elapsed)" if row["elapsed"] else ""
         lines.append(f"{bench:<30} {row['runs']:>4}  {row['timed']:>5}  {show(row['cpu_min'], '{:7.1f}')}"
                      f"   {per_run:<12} {show(row['steps'], '{:7.0f}')}  {show(row['setup_s'], '{:8.1f}')}"
-                     f"  {show(row['peak_mb'], '{:7.0f}')}{mark}")
+                     f"  {show(row['peak_mb'], '{:7.0f}')}  {show(row['wall_min'], '{:8.1f}')}{mark}")
     lines.append(f"total CPU minutes of the timed runs: {total:.1f}")
     return "\n".join(lines)
 

@@ -47,3 +47,13 @@ def test_a_missing_or_empty_folder_fails(tmp_path):
         run_times.runs(tmp_path / "none")
     with pytest.raises(run_times.TimesError):
         run_times.runs(tmp_path)
+
+
+def test_wall_time_runs_from_the_command_to_the_last_file(tmp_path):
+    import os
+    folder = run_folder(tmp_path, "drv", "tt", log="no time here\n")
+    os.utime(folder / "command.log.cmd", (1000, 1000))
+    os.utime(folder / "run.log", (1090, 1090))
+    row = run_times.summary(run_times.runs(tmp_path)["spec/drv"])
+    assert row["timed"] == 0 and row["cpu_min"] is None
+    assert row["wall_min"] == pytest.approx(1.5)

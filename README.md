@@ -96,12 +96,18 @@ The macro's ports are listed in the table below.
 ## 3. Results
 
 Each figure below comes from one whole `bash .ci/run` in a fresh clone of
-this repository at revision db82685, with an empty HOME, which ran `signoff
+this repository at revision aee8c62, with an empty HOME, which ran `signoff
 run -j 6 signoff/array.toml` and `signoff run -j 6 signoff/ottram.toml`
-(the run of 25 December 2026, CI-1225 in the datasheet: 91 minutes
-from clone to end, SIGNOFF PASS for the array and SIGNOFF
-OPEN for the macro, whose only open item is the column driver fault of
-signoff/pending). Every macro figure is extracted: the
+(the run of 26 December 2026, CI-1226: 81 minutes from clone to end,
+SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, whose only open
+item is the column driver fault of signoff/pending). The worst figure of
+every row equals that of CI-1225 (the run of 25 December 2026 at revision
+db82685, which the datasheet cites) to the digits given. With the bench
+starts held by switches (design notes 12.5), figures that are no row's
+worst moved, each marked below with its CI-1225 value where it is more
+than a rounding: the half-select excursion at ff, by 0.14% of VDD, and at
+the slow corners some window figures, whose late edges a 0.25 ns step cap
+times only to about 0.1 ns (design notes 12.7). Every macro figure is extracted: the
 drawn array's extraction stands in every macro bench, with the periphery on
 its schematic and the estimated runs from the array's edge
 (spice/wires.spice). Every cell and window figure is taken on the drawn
@@ -122,7 +128,7 @@ The table gives every row of the specification.
 |---|---|---|---|---|
 | Checkerboard, 64 words at 20 MHz | 0 bit errors | 0 of 256 bits | checkerboard, tt, extracted | met |
 | Pattern, both polarities | 0 bit errors | 0 of 152 bits at each corner | pattern, all five, extracted | met |
-| Half-select excursion | at most 10% of VDD | 8.57% worst (ss); tt 8.25, ff 7.77, sf 8.21, fs 8.29 | half_select, all five, extracted | met |
+| Half-select excursion | at most 10% of VDD | 8.57% worst (ss); tt 8.25, ff 7.91 (7.77 in CI-1225), sf 8.21, fs 8.29 | half_select, all five, extracted | met |
 | Read SNM at 1.35 V, 30 samples | at least 250 mV | 453.9 mV worst (sf, sample 18); tt 529.8, ss 519.6, ff 543.5, fs 578.3 | rsnm, all five, schematic cell with drawn junctions | met |
 | Write time 0, 30 samples | at most 4 ns | 2.98 ns (sample 24) | write, ss, drawn cells, extracted line loads | met |
 | Write time 1, 30 samples | at most 4 ns | 2.82 ns (sample 27) | write, ss, drawn cells, extracted line loads | met |
@@ -156,18 +162,18 @@ excursion at the top of the supply range, and the read and write windows.
 |---|---|---|---|---|
 | Read precharge off before WL rises | at least 0 ns | 1.06 ns (ff); tt 1.66, ss 3.32, sf 3.14, fs 2.01 | order, all five, extracted | met |
 | Other rows' VVSS above 90% before WLB rises | at least 0 ns | 0.29 ns (ff); tt 0.53, ss 1.29, sf 1.23, fs 0.72 | order, all five, extracted | met |
-| WLB falls before WL | at least 0 ns | 0.71 ns (ff); tt 1.11, ss 2.39, sf 2.28, fs 1.36 | order, all five, extracted | met |
+| WLB falls before WL | at least 0 ns | 0.71 ns (ff); tt 1.11, ss 2.38, sf 2.27, fs 1.36 | order, all five, extracted | met |
 | SAE closes the latch before WL falls | at least 0 ns | 0.94 ns (ff); tt 1.38, ss 2.72, sf 2.53, fs 1.70 | order, all five, extracted | met |
 | WL of a read falls before its bitlines are pulled low | at least 0 ns | 0.63 ns (ff); tt 1.06, ss 2.71, sf 2.57, fs 1.27 | order, all five, extracted | met |
 | Half-select excursion, ss at 1.65 V 0 C | at most 10% of VDD | 8.84% | half_select, extracted | met |
 | Half-select excursion, fs at 1.65 V 70 C | at most 10% of VDD | 8.14% | half_select, extracted | met |
 | Read of 0: latch node through its highest switching point (0.73 VDD) before the latch's own enable falls through 90%, 30 samples | at least 0 ns | 0.83 ns (ff, sample 3); tt 1.35, ss 3.57, sf 3.48, fs 1.56 | read_window, all five, drawn cells, extracted loads | met |
 | Read of 1: BL above the trip of the sample's own skewed inverter when the latch's own enable has fallen through 10%, 30 samples | at least 0 mV | 387 mV (fs, sample 8); tt 604, ss 550, ff 638, sf 667 | read_window, all five, drawn cells, extracted loads | met |
-| Each read's windows closed before the next edge, 30 samples | at least 0 ns | 6.29 ns (ff, sample 18); tt 8.98, ss 29.6, sf 30.9, fs 38.9 | read_window, all five, drawn cells, extracted loads | met |
+| Each read's windows closed before the next edge, 30 samples | at least 0 ns | 6.29 ns (ff, sample 18); tt 8.98, ss 29.7 (29.6), sf 30.9, fs 38.9 | read_window, all five, drawn cells, extracted loads | met |
 | Both reads captured right, 30 samples | 0 bit errors | 0 in all 150 samples | read_window, all five, drawn cells, extracted loads | met |
 | Write 0: QB at 90% before WLA falls through 50%, 30 samples | at least 0 ns | 0.14 ns (ff, sample 5); tt 0.29, ss 1.47, sf 0.61, fs 0.55 | write_window, all five, drawn cells, extracted loads | met |
-| Write 1: Q at 90% before WLB falls through 50%, 30 samples | at least 0 ns | 0.18 ns (ff, sample 12); tt 0.35, ss 1.49, sf 0.60, fs 0.57 | write_window, all five, drawn cells, extracted loads | met |
-| WL of each write fallen before the held state is watched, 30 samples | at least 0 ns | 3.94 ns (ff, sample 18); tt 6.43, ss 26.8, sf 28.1, fs 36.3 | write_window, all five, drawn cells, extracted loads | met |
+| Write 1: Q at 90% before WLB falls through 50%, 30 samples | at least 0 ns | 0.18 ns (ff, sample 12); tt 0.35, ss 1.45 (1.49), sf 0.76 (0.60), fs 0.57 | write_window, all five, drawn cells, extracted loads | met |
+| WL of each write fallen before the held state is watched, 30 samples | at least 0 ns | 3.94 ns (ff, sample 18); tt 6.42 (6.43), ss 26.8, sf 28.0 (28.1), fs 36.3 | write_window, all five, drawn cells, extracted loads | met |
 | Written 0 and written 1 held to the next edge, 30 samples | 1 | 1 in all 150 samples, each write | write_window, all five, drawn cells, extracted loads | met |
 
 The read_window bench reads column 0 through the sequencer's own windows
@@ -195,47 +201,55 @@ The supply current fell from 53.9 to 45.1 uA when every bitline was held
 low between accesses and a read precharged only its own word (design notes
 5.2); the split of the earlier scheme is in design notes 5.1 and 5.2.
 
-Each run's CPU time below is from the two whole CI runs: ngspice's own
-total for a deck, the CPU time that benches/stepping.py prints for a macro
-run (CI-1225), and the run folder's wall time where neither is printed.
-Six runs share the 8 cores at a time, one thread each; a run's CPU time
-moves by up to a fifth with what runs beside it (the run of 4122825 before
-CI-1225 took 32 minutes for the checkerboard and 134 for the pattern). A bench's
+The time of each bench below comes from two whole CI runs: CI-1225 (the
+run of 25 December 2026 at revision db82685) before, and CI-1226 (the run
+of 26 December 2026 at revision aee8c62, in a fresh clone with an empty
+HOME, 81 minutes) after the operating points held by switches (design
+notes 12.5). Its figures are printed by `python3 scripts/run_times.py
+build/signoff/ottram` at the end of CI: CPU time as the runners print it
+(cpu_s: benches/stepping.py for a macro run, benches/extracted_loads.py
+for ngspice under it), ngspice's own elapsed time for a plain deck, and
+the run folder's wall time where neither is printed (model, rsnm, drv,
+flow). Start is the CPU time to the first time point, which holds reading
+and expanding the deck and the operating point; steps are the mean of a
+run's accepted and rejected steps; memory is the largest resident size of
+a run. Six runs share the 8 cores at a time, one thread each, and a run's
+CPU time moves by up to a fifth with what runs beside it. A bench's
 `minutes` key in signoff/ottram.toml times out each of its runs at that;
 the other budgets are the project's targets.
 
-| Bench | Corners and samples | CPU before (CI-1224) | CPU after (CI-1225) | Budget |
-|---|---|---|---|---|
-| checkerboard | tt | 53 min | 27 min | `minutes` = 90 a run |
-| pattern | five corners, and ss at 1.2 V | 194 min, 30 to 34 a run | 117 min, 16 to 25 a run | `minutes` = 75 a run |
-| half_select | five corners (CI-1224); and ss and fs at 1.65 V (CI-1225) | 19 min, 3.0 to 5.0 a run (0.25 ns steps, 20 ns cap) | 41 min, 3.8 to 9.2 a run (0.05 ns steps) | `minutes` = 30 a run |
-| order | five corners (CI-1225 only; the orderings came from the pattern before) | - | 11 min, 1.5 to 2.9 a run | `minutes` = 20 a run |
-| read | ss | 3 min | 4 min (0.05 ns steps) | `minutes` = 20 |
-| hold | ff | 2 min | 2 min | `minutes` = 20 |
-| power | tt | 8 min | 5 min | `minutes` = 30 |
-| model | five corners, one run each | 13 min | 18 min, 3.4 to 3.7 a run | `minutes` = 20 a run |
-| write | ss, 30 samples | 11 min | 12 min, 17 to 29 s a sample (drawn cells) | target: 20 min |
-| read_window | five corners, 30 samples each | 147 min, 45 to 80 s a sample | 141 min, 47 to 67 s a sample (drawn cells) | target: 150 min |
-| write_window | five corners, 30 samples each | 121 min, 41 to 58 s a sample | 119 min, 36 to 62 s a sample (drawn cells) | target: 150 min |
-| rsnm, drv | five corners (rsnm 30 samples each) | under 2 min | under 2 min wall | target: 5 min |
-| seq_bench, seq_reset | one run each, no corner | under 2 s | 1 s and under 1 s | |
-| flow | one run, no corner | 61 s wall (two cores) | 52 s wall (two cores) | |
-| faults | coldrv (write at ss, 30 samples), sense (read at ss), seq_wenb_early (seq_bench) | 14 min | 6 min wall, the three side by side | |
+| Bench | Corners and samples | CPU before (CI-1225) | CPU after (CI-1226) | Steps, start, memory (CI-1226) | Budget |
+|---|---|---|---|---|---|
+| checkerboard | tt | 27 min | 27 min | 14,378 steps, 15 s, 3.3 GB | `minutes` = 90 a run |
+| pattern | five corners, and ss at 1.2 V | 117 min, 16 to 25 a run | 115 min, 16 to 23 a run | 10,568 steps, 15 s, 3.3 GB | `minutes` = 75 a run |
+| half_select | five corners, and ss and fs at 1.65 V | 41 min, 3.8 to 9.2 a run | 28 min, 3.2 to 5.2 a run | 2,780 steps, 16 s (136 to 535 s before), 3.3 GB | `minutes` = 30 a run |
+| order | five corners | 11 min, 1.5 to 2.9 a run | 10 min, 1.5 to 2.6 a run | 1,227 steps, 14 s, 3.3 GB | `minutes` = 20 a run |
+| read | ss | 4 min | 3.6 min | 2,667 steps, 13 s, 3.3 GB | `minutes` = 20 |
+| hold | ff | 2 min | 2.1 min (elapsed) | | `minutes` = 20 |
+| power | tt | 5 min | 4.3 min | 1,944 steps, 15 s, 3.3 GB | `minutes` = 30 |
+| model | five corners, one run each | 18 min, 3.4 to 3.7 a run | 17 min wall, 3.3 to 3.8 a run | | `minutes` = 20 a run |
+| write | ss, 30 samples | 12 min, 17 to 29 s a sample | 11 min, 17 to 28 s a sample | 0.84 GB | target: 20 min |
+| read_window | five corners, 30 samples each | 141 min, 47 to 67 s a sample | 116 min, 33 to 61 s a sample | 1.7 GB | target: 150 min |
+| write_window | five corners, 30 samples each | 119 min, 36 to 62 s a sample | 108 min, 32 to 59 s a sample | 1.6 GB | target: 150 min |
+| rsnm, drv | five corners (rsnm 30 samples each) | under 2 min wall | 1.9 min wall | | target: 5 min |
+| seq_bench, seq_reset | one run each, no corner | 1 s and under 1 s | 1 s and under 1 s | | |
+| flow | one run, no corner | 52 s wall (two cores) | 1.0 min wall | | |
+| faults | coldrv (write at ss, 30 samples), sense (read at ss), seq_wenb_early (seq_bench) | 6 min wall, the three side by side | 14 min of CPU, 5.4 min wall | | |
 
-The whole CI run took 91 minutes and about 515 CPU minutes with six
-runs at a time, against 102 minutes and 585 CPU minutes at CI-1224, with
-more checked than then: the two half-select rows at 1.65 V, every
-half-select run at 0.05 ns steps, the order bench at five corners, and
-drawn cells in the write and window benches. It misses the project's
+CI-1226 took 81 minutes from clone to end and 453 CPU minutes, against 91
+and about 515 in CI-1225, with every row, sample, corner and step rule of
+CI-1225. Of the 81 minutes, the packages, the build, the tests and the
+array's configuration took 46 s together, the macro's rows 75 minutes and
+its faults, which start only when every row has been judged, 5.4. Half of the CPU
+time (225 minutes) is the 300 window samples and a quarter (115) the six
+pattern runs. On two cores the same run would take about four hours,
+since memory would allow both cores to run. It misses the project's
 target of 60 minutes, which stays open in signoff/pending (ci:minutes),
-and the specification's aim of 30. The two window benches take
-260 CPU minutes over their 300 samples and the pattern 117 over its six
-runs; no single run bounds the whole any more (the checkerboard takes 27
-minutes, the pattern at ss and 1.2 V 25). A macro run holds 3.4 GB,
-since the kit transistor's model card is copied for every instance, so
-six runs at once is the most that fits the machine's 23.5 GB, and two of
-the 8 cores idle. Design notes 12.1 to 12.4 and 10.3 give what each change
-saved, what was tried and left, and what is not tried yet.
+and the specification's aim of 30. A macro run holds 3.3 GB, since the
+kit transistor's model card is copied for every instance, so six runs at
+once is the most that fits the machine's 23.5 GB, and two of the 8 cores
+idle. Design notes 12.5 to 12.8 give what was changed, tried and left in
+this run's work, and 12.1 to 12.4 and 10.3 the earlier steps.
 
 ## 4. Using it
 
@@ -286,7 +300,7 @@ The repository is laid out as follows.
 | rtl/ | the sequencer |
 | layout/ | array16x16.py, the klayout.db script that draws the cell and the array |
 | benches/ | one ngspice deck a bench; fixture.spice holds the macro with its kit input buffers and capture flops; extracted_loads.py runs a bench with the line loads read from the extracted array; blocks.toml runs the block benches; model.py runs the model's block simulations, the model and the macro read it is compared with; seq_bench.py (cocotb) and seq_reset.py (Icarus) check the sequencer's logic |
-| scripts/ | generators of the array, wire loads, write, window and array-hold benches, vectors and stimuli; sequencer synthesis and netlist; coupling reduction of the extraction; the periphery's area estimate (area_estimate.py) and the datasheet's curves (datasheet_plots.py) |
+| scripts/ | generators of the array, wire loads, write, window and array-hold benches, vectors and stimuli; sequencer synthesis and netlist; coupling reduction of the extraction; the periphery's area estimate (area_estimate.py), the datasheet's curves (datasheet_plots.py), the switches that hold a bench's cells for its operating point (cell_hold.py) and the time table of a run folder (run_times.py) |
 | tests/ | the project's tests; cases/ holds the vector files of the macro benches (generated by scripts/patterns.py), faults/ the planted faults |
 | signoff/ | the sign-off configurations (macro and array), the locked limits and the open list |
 | model/ | ottram_model.py, the read access and bit-failure model (numpy, scipy) |
