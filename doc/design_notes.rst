@@ -1286,7 +1286,8 @@ its write times within 4 ps at ss (samples 24 and 27) but took 22.9 and
 missed after three recorded attempts: the stepping runner, the shortened
 window benches, noopiter and bypass of 12.1 to 12.4 (91 minutes in
 CI-1225); the switch-held operating points of 12.5 (81 minutes and 453
-CPU minutes in CI-1226, every row's worst figure as in CI-1225); and the
+CPU minutes in CI-1226, every row's worst figure as in CI-1225, and 74.5
+minutes and 416 CPU minutes in a second run of the same design); and the
 one-deck window bench and the other step rules of 12.6 and 12.7, which
 saved nothing. README section 3 gives each bench's time before and after.
 

@@ -238,7 +238,10 @@ the other budgets are the project's targets.
 
 CI-1226 took 81 minutes from clone to end and 453 CPU minutes, against 91
 and about 515 in CI-1225, with every row, sample, corner and step rule of
-CI-1225. Of the 81 minutes, the packages, the build, the tests and the
+CI-1225. A second whole run in a fresh clone, of revision b68aa0b (which
+changes only documents and the time table's script), took 74.5 minutes
+and 416 CPU minutes with every figure of every row the same as CI-1226:
+the time of a whole run moves by about a tenth from one run to the next. Of the 81 minutes, the packages, the build, the tests and the
 array's configuration took 46 s together, the macro's rows 75 minutes and
 its faults, which start only when every row has been judged, 5.4. Half of the CPU
 time (225 minutes) is the 300 window samples and a quarter (115) the six
