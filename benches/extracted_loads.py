@@ -30,8 +30,9 @@ The deck runs in $SIGNOFF_DIR after $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 with the start-up file that signoff names in $SPICE_USERINIT_DIR (one
 thread), and every measure it prints is printed again as "name = number",
 with ngspice's CPU seconds and peak memory.
-The script exits non-zero when ngspice fails, a measure fails, or a load
-or a drawn cell is missing or unreadable.
+The script exits non-zero when ngspice fails, a measure fails, a load or a
+drawn cell is missing or unreadable, or a switch that holds a node for the
+operating point names a net that its instance does not have.
 """
 
 import argparse
@@ -45,6 +46,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import cell_hold  # noqa: E402
 import wires_netlist  # noqa: E402
 
 ARRAY = "array16x16"
@@ -345,6 +347,10 @@ def run(deck_path, environment):
         "",
         body,
     ])
+    try:
+        cell_hold.check_held(text, Path(netlist).read_text())
+    except cell_hold.HoldError as error:
+        raise LoadError(str(error)) from None
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                             capture_output=True, text=True)

@@ -21,9 +21,10 @@ $SIGNOFF_NETLIST, reads the start-up lines of $SPICE_USERINIT_DIR/.spiceinit
 project's root for the files that the deck includes, and prints every
 measure as "name = number", with fine_steps, steps, the CPU seconds to the
 first point and in all, and the peak memory beside them. run.log gains a
-progress line every 100 ns of simulated time. It exits non-zero when ngspice reports an
-error, a measure fails, a watched net is not among the saved vectors, or no
-measure is printed."""
+progress line every 100 ns of simulated time. It exits non-zero when
+ngspice reports an error, a measure fails, a watched net is not among the
+saved vectors, a switch that holds a node for the operating point names a
+net that does not exist, or no measure is printed."""
 
 import argparse
 import ctypes
@@ -36,6 +37,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import cell_hold  # noqa: E402
 
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 FAILED = (
@@ -302,6 +306,13 @@ def run(args, environment):
     clock = args.clock.lower()
     window = StepWindow(seconds(args.fine), seconds(args.guard), vdd)
     text = deck_text(args.deck, header, netlist, [clock] + watched)
+    # a hold switch on a wrong name would hold nothing, with no warning
+    whole = text + "\n" + cell_hold.included(text, ROOT)
+    if re.search(r"^shold_", whole, re.M | re.I):
+        try:
+            cell_hold.check_held(whole)
+        except cell_hold.HoldError as error:
+            raise StepError(str(error)) from None
     values = figures(simulate(text, folder, window, clock, watched, startup))
     if not any(value is not None for value in values.values()):
         raise StepError(f"ngspice printed no measure; see {folder / 'run.log'}")

@@ -1181,7 +1181,11 @@ holds from the first iteration, opened by a source within the first
 picosecond, with roff = 1e15 ohm, under 2 fA on a node once open
 (scripts/cell_hold.py). The switches are part of the bench's start, as
 the .ic lines were: they open before any stimulus moves, and none stands
-in or between the macro's blocks while it works. The half_select stimulus holds every Q and QB so,
+in or between the macro's blocks while it works. A switch on a name that
+does not exist would make ngspice a new node that holds nothing, with no
+warning, so both runners refuse a deck whose held node is no inner net of
+the instance path it names (cell_hold.check_held); the array-hold deck,
+a plain deck, reads every held node in its own measures. The half_select stimulus holds every Q and QB so,
 and the bench holds the four sense latches low, where every .ic start had
 left them; on the first switched run at 1.65 V some came up high. The
 operating point takes 53 iterations at fs and 201 at ss, in 1 to 3 s. Sim

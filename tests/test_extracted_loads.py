@@ -254,3 +254,4 @@ def test_garbled_cells_fail():
         extracted_loads.worst_cell(cells)
     with pytest.raises(extracted_loads.LoadError):
         extracted_loads.worst_cell({})
+
