@@ -1254,7 +1254,13 @@ the write of 1 on the same column leaves the X node of every cell storing
 1 at ground rather than at its leakage level; with the reads first and the
 write on column 1, the read-of-1 margins stayed within 0.5 mV, the write
 margins at ff within 25 ps, and the margins at ss moved by up to 80 ps.
-The two benches stay as they were, and the one-deck start is left.
+A first cut, which wrote word 0 of row 0 on the read column with the
+neighbours' states reversed, did not find its operating point in
+dynamic gmin stepping at ff (true gmin stepping still ran after three
+minutes); the cut above found it at ff and ss in the usual time, and a
+uic start was not kept because it left X away from its leakage level
+(12.5). The two benches stay as they were, and the one-deck start is
+left.
 
 12.7 Step rules of the window and write benches
 -----------------------------------------------
