@@ -314,7 +314,10 @@ specification: tt 1.5 V 27 C, ss 1.35 V 0 C, ff 1.65 V 70 C, sf 1.35 V
      - at most 3 nA/bit
      - 0.034 nA/bit; out of VSSA alone 0.030 and a lone cell
        0.028 / 0.039 nA; the whole macro (VDD and VDDA)
-       0.45 nA/bit
+       0.45 nA/bit after a read of 0x5 from row 12, word 1, with the
+       inputs held at that read's values; the periphery's standby
+       depends on the last access and the input levels, so this figure
+       is not a bound
      - ff
      - CI-1225, hold
      - extracted

@@ -943,7 +943,10 @@ array_hold: balance, in less out, % of in       0.02           0.20    0.16
 ==============================================  =============  ======  ======
 
 The whole macro's standby at ff is 115 nA, 110 of them on VDD: the
-periphery, not the array, sets the standby current.
+periphery, not the array, sets the standby current. The hold bench takes
+it in one state: after a read of 0x5 from row 12, word 1, with the inputs
+held at that read's values. The periphery's standby depends on the last
+access and the input levels, so 0.450 nA/bit is not a bound.
 
 11.2 Read edge of the sequencer bench taken from the write
 ----------------------------------------------------------

@@ -410,3 +410,9 @@ runs of one bench at one corner, named in the design notes.
      - ``signoff run signoff/array.toml`` in CI-1225: SIGNOFF PASS (DRC, LVS,
        array_hold, the layout fault); at
        32 and 64 columns the script places taps within 12.38 and 13.11 um.
+   * - R11
+     - The macro's standby, 0.45 nA/bit at ff, lacked its state.
+     - minor (documentation)
+     - README, datasheet and design notes 11.1 give the state and say it
+       is not a bound.
+     - No run; state from scripts/patterns.py (hold).

@@ -133,7 +133,7 @@ The table gives every row of the specification.
 | Write time 0, 30 samples | at most 4 ns | 2.98 ns (sample 24) | write, ss, drawn cells, extracted line loads | met |
 | Write time 1, 30 samples | at most 4 ns | 2.82 ns (sample 27) | write, ss, drawn cells, extracted line loads | met |
 | Read access, clock to DOUT | at most 12 ns | 10.12 ns; VVSS drop 14 mV | read, ss, extracted | met |
-| Hold leakage, array at VDDA and VVSS / 256 | at most 3 nA/bit | 0.034 nA/bit; out of VSSA alone 0.030; a lone cell 0.028 / 0.039 nA; whole macro at VDD and VDDA 0.45 nA/bit | hold, ff, extracted | met |
+| Hold leakage, array at VDDA and VVSS / 256 | at most 3 nA/bit | 0.034 nA/bit; out of VSSA alone 0.030; a lone cell 0.028 / 0.039 nA; whole macro at VDD and VDDA 0.45 nA/bit in one state (below) | hold, ff, extracted | met |
 | Supply current, writes and reads at 20 MHz | at most 50 uA | 45.2 uA | power, tt, extracted | met |
 | Model read access against transistors | within 15% | 4.64% worst (sf); tt 4.48, ss 4.35, ff 4.12, fs 4.18 | model, all five, model against extracted | met |
 | Sequencer bench (cocotb, RTL) | 0 failures | 0 in 11,435 checks of 210 accesses, 1,630 window edges | seq_bench, one run, schematic (RTL) | met |
@@ -153,7 +153,10 @@ extracted). The cell is 3.51 x 3.68 um, the array 60.48 x 59.42 um (3,594
 um2) with its tap columns (doc/array16x16_layout.png,
 doc/sedf10t_layout.png). The whole macro's standby current at ff is 0.450
 nA/bit at VDD and VDDA (the hold bench in the same run; design notes
-11.1), most of it in the periphery.
+11.1), most of it in the periphery. It was taken in one state: after a
+read of 0x5 from row 12, word 1, with the inputs held at that read's
+values. The periphery's standby depends on the last access and the input
+levels, so the figure is not a bound.
 
 The project's own rows hold the orderings of the access, the half-select
 excursion at the top of the supply range, and the read and write windows.
